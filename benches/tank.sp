@@ -1,4 +1,4 @@
-hinco tank: mode ratio w_cm / w_dm at codes 0, 4 and 7, and the coil q in both modes
+hinco tank: common-mode resonance against twice the oscillation at code 4, mode ratios at codes 0, 4 and 7, coil q
 .include $ROOT/cells/hinco_analog.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 
@@ -17,6 +17,9 @@ xipd core_pd pdn vdd 0 sg13g2_inv_1
 xibp buf_pd pdn vdd 0 sg13g2_inv_1
 xibe buf_en bein vdd 0 sg13g2_inv_1
 xik kick pdn vdd 0 sg13g2_inv_1
+* the cm copy has its own kick, low at the operating point, so it also oscillates in the transient
+vki kick_in 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
+xikc kick_cm kick_in vdd 0 sg13g2_inv_1
 xic0 code0 code0n vdd 0 sg13g2_inv_1
 xic1 code1 code1n vdd 0 sg13g2_inv_1
 xic2 code2 code2n vdd 0 sg13g2_inv_1
@@ -25,7 +28,7 @@ rtune tune_src vtune 1k
 
 * two copies of the macro, one for each mode
 xdm vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune outdm_p outdm_n hinco_analog
-xcm vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune outcm_p outcm_n hinco_analog
+xcm vdd 0 core_pd buf_pd kick_cm buf_en code0 code1 code2 vtune outcm_p outcm_n hinco_analog
 xldp outdm_p divdm_p vload 0 hinco_tspc_div2
 xldn outdm_n divdm_n vload 0 hinco_tspc_div2
 xlcp outcm_p divcm_p vload 0 hinco_tspc_div2
@@ -39,6 +42,14 @@ idm2 xdm.tank_n 0 ac 0.5
 icm1 0 xcm.tank_p ac 0.5
 icm2 0 xcm.tank_n ac 0.5
 
+* a probe pair that follows the dm copy's tank nodes, for the pair's own admittance and so the loop gain
+* the dm drive is a port current of 0.5 a, so the port admittance is 0.5 / zdm
+eprobe_p probe_src_p 0 xdm.tank_p 0 1
+eprobe_n probe_src_n 0 xdm.tank_n 0 1
+vprobe_p probe_src_p probe_p 0
+vprobe_n probe_src_n probe_n 0
+xprobe probe_p probe_n 0 hinco_pair
+
 * the coils alone, centre tap grounded, for their own q
 xcoil_dm cdm_p cdm_n 0 hinco_coils
 xcoil_cm ccm ccm 0 hinco_coils
@@ -50,7 +61,8 @@ iqcm 0 ccm ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdm.tank_p xdm.tank_n xcm.tank_p xcm.tank_n cdm_p cdm_n ccm
+save xdm.tank_p xdm.tank_n xcm.tank_p xcm.tank_n xcm.ct xcm.xcoil.tap cdm_p cdm_n ccm
++ vprobe_p#branch vprobe_n#branch
 
 * coil q at f0 = 5 ghz (dm) and 2 f0 (cm)
 ac lin 3 4.9g 5.1g
@@ -84,8 +96,21 @@ foreach code 0 4 7
   ac lin 1301 3g 16g
   let zdm = v(xdm.tank_p) - v(xdm.tank_n)
   let zcm = (v(xcm.tank_p) + v(xcm.tank_n)) / 2
+  let ypair = (i(vprobe_p) - i(vprobe_n)) / 2 / zdm
+  let yrest = 0.5 / zdm - 1 / @rdamp[resistance] - ypair
   wrdata tank_dm_{$code}.txt zdm
+  wrdata tank_loop_{$code}.txt ypair yrest
   wrdata tank_cm_{$code}.txt zcm
 end
+
+* the cm copy oscillating at code 4, for the common-mode resonance against twice its frequency
+alterparam c0=0
+alterparam c1=0
+alterparam c2=1
+reset
+tran 2p 10n 5n
+* core current from the drop across the coils' lead resistor; its saved current holds the operating point's value
+let i_core = (v(xcm.ct) - v(xcm.xcoil.tap)) / @r.xcm.xcoil.rlead[resistance]
+wrdata tank_osc.txt v(xcm.tank_p) v(xcm.tank_n) i_core
 .endc
 .end

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from model import cli, waveforms
+from model.measure import cycle_swing, rising_crossings
 
 
 def _impedance(frequency, impedance):
@@ -71,6 +72,68 @@ def mode_ratio(frequency_cm, impedance_cm, frequency_dm, impedance_dm):
     return resonance(frequency_cm, impedance_cm)[0] / resonance(frequency_dm, impedance_dm)[0]
 
 
+def resonance_to_oscillation(frequency_cm, impedance_cm, oscillation):
+    """Common-mode resonance over twice the oscillation frequency, 1.0 when it sits exactly at 2 f0."""
+    if not (np.isfinite(oscillation) and oscillation > 0):
+        raise ValueError("the oscillation frequency must be finite and positive")
+    return resonance(frequency_cm, impedance_cm)[0] / (2 * oscillation)
+
+
+def loop_gain(frequency, admittance_pair, admittance_rest, at):
+    """Small-signal loop gain of the pair, its negative conductance over the rest of the tank's, at a frequency."""
+    frequency, admittance_pair = _impedance(frequency, admittance_pair)
+    _, admittance_rest = _impedance(frequency, admittance_rest)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:.4g} Hz lies outside the sweep")
+    negative = -np.interp(at, frequency, admittance_pair.real)
+    rest = np.interp(at, frequency, admittance_rest.real)
+    if not rest > 0:
+        raise ValueError("the tank without the pair shows no loss")
+    return float(negative / rest)
+
+
+def _cycle_mean(time, values):
+    return np.trapezoid(values, time) / (time[-1] - time[0])
+
+
+def oscillation_figures(time, plus, minus, start, current=None):
+    """Frequency, swing and common-mode figures of a settled oscillation after start.
+
+    Everything is taken over the whole cycles between the first and last rising
+    crossing of plus - minus, so the common mode's 2 f0 amplitude is the
+    Fourier coefficient over an exact number of periods.
+    """
+    time = np.asarray(time, dtype=float)
+    plus, minus = np.asarray(plus, dtype=float), np.asarray(minus, dtype=float)
+    if plus.shape != time.shape or minus.shape != time.shape:
+        raise ValueError("the node voltages do not match the time axis")
+    crossings = rising_crossings(time, plus - minus)
+    crossings = crossings[crossings >= start]
+    if crossings.size < 5:
+        raise ValueError(f"only {crossings.size} rising crossings after {start:.4g} s")
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+    # whole cycles, with the crossings themselves as the ends
+    inside = (time > crossings[0]) & (time < crossings[-1])
+    grid = np.concatenate([[crossings[0]], time[inside], [crossings[-1]]])
+    common = np.interp(grid, time, (plus + minus) / 2)
+    second = 2 * _cycle_mean(grid, common * np.exp(-2j * np.pi * 2 * frequency * grid))
+    figures = {
+        "f_osc_mhz": frequency / 1e6,
+        "swing_vpp": float(np.mean(cycle_swing(time, plus - minus, crossings))),
+        "cm_2f0_v": float(abs(second)),
+        "vdrain_min_v": float(min(np.interp(grid, time, plus).min(), np.interp(grid, time, minus).min())),
+    }
+    if current is not None:
+        current = np.asarray(current, dtype=float)
+        if current.shape != time.shape:
+            raise ValueError("the current does not match the time axis")
+        figures["i_core_ma"] = float(_cycle_mean(grid, np.interp(grid, time, current))) * 1e3
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise ValueError("a figure of the oscillation is not finite")
+    return figures
+
+
 def _impedance_column(data, name):
     if name is not None:
         return data[name]
@@ -90,6 +153,26 @@ def _ratio(arguments):
     print(f"w_ratio_code{arguments.code} = {ratio:.6g}")
 
 
+def _oscillating(arguments):
+    data = waveforms.read_waveforms(waveforms.run_path(arguments.osc))
+    current = None if arguments.current is None else data[arguments.current]
+    figures = oscillation_figures(data[data.scale], waveforms.voltage(data, arguments.plus),
+                                  waveforms.voltage(data, arguments.minus), arguments.start, current)
+    figures["w_cm_over_2f0"] = resonance_to_oscillation(*_read(arguments.cm, arguments.cm_signal),
+                                                        figures["f_osc_mhz"] * 1e6)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def _loop(arguments):
+    dm = waveforms.read_waveforms(waveforms.run_path(arguments.dm), min_rows=4)
+    loop = waveforms.read_waveforms(waveforms.run_path(arguments.loop), required=("ypair", "yrest"), min_rows=4)
+    if dm[dm.scale].shape != loop[loop.scale].shape or np.any(dm[dm.scale] != loop[loop.scale]):
+        raise ValueError("the impedance and admittance files do not share one frequency axis")
+    at, _ = resonance(dm[dm.scale], _impedance_column(dm, None))
+    print(f"loop_gain_code{arguments.code} = {loop_gain(loop[loop.scale], loop['ypair'], loop['yrest'], at):.6g}")
+
+
 def _q(arguments):
     _, q = resonance(*_read(arguments.file, arguments.signal), near=arguments.near)
     print(f"q_{arguments.mode} = {q:.6g}")
@@ -106,6 +189,22 @@ def _parser():
     ratio.add_argument("--cm-signal")
     ratio.add_argument("--dm-signal")
     ratio.set_defaults(run=_ratio)
+
+    oscillating = commands.add_parser("oscillating", help="w_cm_over_2f0 from a CM impedance file and a transient")
+    oscillating.add_argument("--cm", required=True)
+    oscillating.add_argument("--osc", required=True, help="transient of the oscillating tank")
+    oscillating.add_argument("--plus", required=True)
+    oscillating.add_argument("--minus", required=True)
+    oscillating.add_argument("--start", type=float, required=True, help="start of the settled part in s")
+    oscillating.add_argument("--current", help="vector of the core current into the centre tap, in A")
+    oscillating.add_argument("--cm-signal")
+    oscillating.set_defaults(run=_oscillating)
+
+    loop = commands.add_parser("loop", help="loop_gain_codeN at the differential resonance")
+    loop.add_argument("--dm", required=True, help="differential impedance file")
+    loop.add_argument("--loop", required=True, help="file of the pair's admittance and the rest of the tank's")
+    loop.add_argument("--code", type=int, required=True, choices=range(8))
+    loop.set_defaults(run=_loop)
 
     q = commands.add_parser("q", help="q_dm or q_cm from one impedance file")
     q.add_argument("file")
