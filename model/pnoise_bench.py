@@ -2,14 +2,18 @@
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The figure therefore weights the device noise that .noise gives
-at bias points along one settled cycle by an impulse sensitivity function
-(ISF) measured with small charge injections, and it holds only as far as
-that linear time-varying picture does. Noise that moves the tank's common
-mode, such as the header's, is not counted, because the centre tap is held.
+at bias points along one settled cycle by impulse sensitivity functions
+(ISFs) measured with small charge injections, a differential one and a
+common-mode one, and it holds only as far as that linear time-varying
+picture does. The centre tap keeps its bias through a noiseless inductor in
+the noise runs, so the header and its decoupling set its small-signal
+behaviour. The tune pin's source noise belongs to the loop that drives it
+and is printed apart.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -19,39 +23,51 @@ import numpy as np
 
 from model import waveforms
 from model.measure import cycle_swing, rising_crossings
-from model.phase_noise import TWO_PI, cycle_average, flicker_noise, isf_from_injections, phase_noise_dbc
+from model.phase_noise import (BOLTZMANN, TWO_PI, Isf, coil_dbc, cross_spectra, cycle_average, dbc, flicker_terms,
+                               isf_from_injections, white_terms)
 
 POINTS = 16
-SPACING = 6
-FIT = 3
-GAP = 3
+# the phase after a common-mode injection still moves for a few cycles while the amplitude and the
+# centre tap recover, so the fit starts four cycles after it. The spare cycle keeps the windows apart
+# when drift puts a pulse on a crossing, which then counts as one after the pulse.
+SPACING = 7
+GAP = 4
+FIT = 2
 WIDTH = 8e-12
 STEP = 6e-3
-SETTLE = 10e-9
+COMMON_STEP = 3
+SETTLE = 6e-9
 OFFSET = 1e6
+TUNE_STEP = 0.1
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+CURRENTS = ("pp", "nn", "dd", "cc")
+GROUPS = (("pair", "xdut.xcore.xpair"), ("coil", "xdut.xcoil"), ("bank", "xdut.xcore.xbank"),
+          ("varactors", "xdut.xcore.xvar"), ("buffer", "xdut.xbuf"), ("kick", "xdut.xkick"),
+          ("header", "xdut.xhdr"))
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
                      r"not available or has zero length|unable to open|undefined parameter|"
-                     r"too (few|many) parameters|no convergence", re.I)
+                     r"too (few|many) parameters|no convergence|no such plot", re.I)
 
 
 class BenchError(Exception):
     pass
 
 
-def injection_times(crossing, period, count=POINTS, spacing=SPACING):
+def injection_times(crossing, period, count=POINTS, spacing=SPACING, repeat=1):
     """Moments of count injections spacing cycles apart, after a rising crossing.
 
     Injection k lands (k + 1/2) / count of a cycle after its crossing, so one
     run steps once around the cycle, in the middle of each bias interval.
+    With repeat above 1 every phase is hit that many times in a row, each
+    spacing cycles after the one before.
     """
     if not (np.isfinite(crossing) and np.isfinite(period) and period > 0):
         raise ValueError("the crossing and the period must be finite, the period positive")
-    if count < 1 or spacing < 1:
+    if count < 1 or spacing < 1 or repeat < 1:
         raise ValueError("needs one injection or more, at least one cycle apart")
-    k = np.arange(count)
-    return crossing + period * (spacing * k + (k + 0.5) / count)
+    j = np.arange(count * repeat)
+    return crossing + period * (spacing * j + (j // repeat + 0.5) / count)
 
 
 def triangle_pwl(moments, charge, width):
@@ -126,26 +142,101 @@ def odd_isf(plus, minus, at, tolerance=0.2):
     return (periodic_interp(plus.phase, plus.h, at) + periodic_interp(minus.phase, minus.h, at)) / 2
 
 
-def combined_dbc(phase, h, white_psd, offset_psd, offset=OFFSET):
-    """L(offset) in dBc/Hz from the white and flicker terms, with the white term alone.
+def read_noise_raw(path):
+    """Frequencies and every vector of an ASCII raw file that ngspice wrote of a noise plot.
 
-    The flicker PSD is what the noise at the offset holds above the white
-    level, and never less than 0.
+    Names may hold spaces (some sources of the kit's compact models do), so
+    the variable list is split at tabs. A name written twice keeps its first column.
     """
-    white_psd = np.asarray(white_psd, dtype=float)
-    offset_psd = np.asarray(offset_psd, dtype=float)
-    if white_psd.shape != offset_psd.shape:
-        raise ValueError("the white and offset noise lists differ in length")
-    white = phase_noise_dbc(phase, h, white_psd, offset=offset)
-    flicker = flicker_noise(phase, h, np.maximum(offset_psd - white_psd, 0.0), offset)
-    return float(10 * np.log10(10 ** (white / 10) + flicker)), white
+    lines = Path(path).read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        rows = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        listed = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not an ASCII raw file") from None
+    if count < 2 or rows < 1 or values_at != listed + count + 1:
+        raise ValueError(f"{path}: the variable list does not match its count")
+    names = []
+    for line in lines[listed + 1:values_at]:
+        fields = line.split("\t")
+        if len(fields) < 3:
+            raise ValueError(f"{path}: variable line {line!r} not understood")
+        names.append(fields[2].strip().lower())
+    numbers = []
+    for line in lines[values_at + 1:]:
+        if line.strip():
+            try:
+                numbers.append(float(line.split("\t")[-1]))
+            except ValueError:
+                raise ValueError(f"{path}: value line {line!r} not understood") from None
+    if len(numbers) != count * rows:
+        raise ValueError(f"{path}: {len(numbers)} values for {count} vectors of {rows} points")
+    table = np.array(numbers).reshape(rows, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is NaN or infinite")
+    columns = {}
+    for position, name in enumerate(names):
+        columns.setdefault(name, table[:, position])
+    if names[0] != "frequency":
+        raise ValueError(f"{path}: the first vector is {names[0]!r}, not frequency")
+    return columns["frequency"], columns
+
+
+def device_noise(columns, at):
+    """Each device's output noise amplitude at row at, from the vectors of a noise plot.
+
+    A device's total is the vector onoise_NAME that its own sources
+    (onoise_NAME_SOURCE) follow.
+    """
+    names = [name[len("onoise_"):] for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
+    listed = set(names)
+    totals = {}
+    for name in names:
+        cut = max(name.rfind("_"), name.rfind(" "))
+        while cut > 0:
+            if name[:cut] in listed:
+                break
+            cut = max(name.rfind("_", 0, cut), name.rfind(" ", 0, cut))
+        if cut <= 0:
+            totals[name] = float(columns[f"onoise_{name}"][at])
+    return totals
+
+
+def instance_path(device):
+    """Instance path of a flattened device name (n.xdut.xbuf.xamp_nn.nsg13_lv_nmos gives xdut.xbuf.xamp_nn...)."""
+    head, _, rest = device.partition(".")
+    return rest if len(head) == 1 and rest.startswith("x") else device
+
+
+def device_shares(devices, total, tolerance=1e-3):
+    """Fraction of the output noise power from each group of instances, the rest included.
+
+    The entries are amplitudes, so they are squared before they are added,
+    and their squares must add up to the total amplitude squared.
+    """
+    if not devices:
+        raise ValueError("no device noise entries")
+    power = {name: float(value) ** 2 for name, value in devices.items()}
+    if not (np.isfinite(total) and total > 0 and all(np.isfinite(value) for value in power.values())):
+        raise ValueError("the total or a device entry is not finite and positive")
+    if abs(sum(power.values()) - total ** 2) > tolerance * total ** 2:
+        raise ValueError(f"the device entries add up to {sum(power.values()) / total ** 2:.6g} of the total")
+    shares = {name: 0.0 for name, _ in GROUPS}
+    shares["rest"] = 0.0
+    for device, value in power.items():
+        path = instance_path(device)
+        group = next((name for name, prefix in GROUPS if path == prefix or path.startswith(prefix + ".")), "rest")
+        shares[group] += value / total ** 2
+    return shares
 
 
 def _number(value):
     return f"{value:.9e}"
 
 
-def _macro(root, header, netlist, code, tune):
+def _macro(root, header, netlist, code, tune, quiet_tune=False):
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [
         f'.include "{header}"',
@@ -170,7 +261,7 @@ def _macro(root, header, netlist, code, tune):
     lines += [f"xic{bit} code{bit} code{bit}n vdd 0 sg13g2_inv_1" for bit in range(3)]
     lines += [
         f"vtune tune_src 0 {tune:g}",
-        "rtune tune_src vtune 1k",
+        "rtune tune_src vtune 1k" + (" noisy=0" if quiet_tune else ""),
         "",
         "xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n hinco_analog",
         "xldp out_p div_p vload 0 hinco_tspc_div2",
@@ -191,46 +282,73 @@ def _control(commands):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end", ""]
 
 
-def settle_deck(macro, tune):
+def settle_deck(macro, tune, name="settle"):
     lines = ["hinco pnoise: settled cycle from a preset oscillation", *macro, *_preset(tune)]
     lines += _control(["save xdut.tank_p xdut.tank_n xdut.ct",
                        f"tran 2p {_number(SETTLE)} 0 2p",
-                       "wrdata settle.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.ct)"])
+                       f"wrdata {name}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.ct)"])
     return "\n".join(lines)
 
 
-def isf_deck(macro, tune, corners, stop, name):
-    lines = ["hinco pnoise: charge injections across the tank", *macro, *_preset(tune), "",
-             "* charge pulses from tank_n into tank_p",
-             "iinj xdut.tank_n xdut.tank_p pwl("]
-    lines += [f"+ {_number(moment)} {_number(current)}" for moment, current in corners]
-    lines += ["+ )"]
+def _pwl(name, plus, minus, corners):
+    return [f"{name} {plus} {minus} pwl("] + [f"+ {_number(moment)} {_number(current)}" for moment, current in corners] + ["+ )"]
+
+
+def isf_deck(macro, tune, differential, common, stop, name):
+    lines = ["hinco pnoise: charge injections into the tank", *macro, *_preset(tune), "",
+             "* differential pulses from tank_n into tank_p"]
+    lines += _pwl("iinjd", "xdut.tank_n", "xdut.tank_p", differential)
+    lines += ["", "* common-mode pulses from ground into both sides"]
+    lines += _pwl("iinjp", "0", "xdut.tank_p", common)
+    lines += _pwl("iinjn", "0", "xdut.tank_n", common)
     lines += _control(["save xdut.tank_p xdut.tank_n",
                        f"tran 2p {_number(stop)} 0 2p",
                        f"wrdata {name}.txt v(xdut.tank_p) v(xdut.tank_n)"])
     return "\n".join(lines)
 
 
-def noise_deck(macro, frequency, bias):
+def noise_deck(macro, frequency, bias, zero):
+    """Four short-circuit tank currents at every bias point, device lists at point zero, and the tune pin."""
     lines = ["hinco pnoise: short-circuit tank noise at bias points", *macro, "",
-             "* tank and centre tap forced, differential current (i_p - i_n) / 2 into 1 ohm",
+             "* tank forced, currents into 1 ohm: i_p, i_n, (i_p - i_n) / 2 and (i_p + i_n) / 2",
              f"vsense_p xdut.tank_p 0 dc {bias['tank_p'][0]:.6f} ac 1",
              f"vsense_n xdut.tank_n 0 dc {bias['tank_n'][0]:.6f}",
-             f"vsense_c xdut.ct 0 dc {bias['ct'][0]:.6f}",
-             "hdiff diff 0 poly(2) vsense_p vsense_n 0 0.5 -0.5",
+             "hpp pp 0 vsense_p 1",
+             "hnn nn 0 vsense_n 1",
+             "hdd dd 0 poly(2) vsense_p vsense_n 0 0.5 -0.5",
+             "hcc cc 0 poly(2) vsense_p vsense_n 0 0.5 0.5",
              "",
-             "* lone coil for its differential inductance",
+             "* centre tap at its bias, open at the offset and the carrier",
+             f"vbias_c bias_c 0 dc {bias['ct'][0]:.6f}",
+             "lbias_c bias_c xdut.ct 1e6",
+             "",
+             "* lone coil for its differential inductance and loss",
              "xlm lm_p lm_n 0 hinco_coils",
              "vlm lm_p lm_n dc 0 ac 1"]
-    commands = ["ac dec 10 1e9 1e10", "wrdata coil.txt i(vlm)"]
+    commands = [f"ac lin 3 {_number(frequency)} {_number(2 * frequency)}", "wrdata coil.txt i(vlm)", "set filetype=ascii"]
+    plot = 1
     for k in range(len(bias["tank_p"])):
         commands += [f"alter vsense_p dc = {bias['tank_p'][k]:.6f}",
                      f"alter vsense_n dc = {bias['tank_n'][k]:.6f}",
-                     f"alter vsense_c dc = {bias['ct'][k]:.6f}",
-                     f"noise v(diff) vsense_p lin 2 {_number(OFFSET)} {_number(frequency)}",
-                     # every noise run adds a spectrum plot and then an integrated one
-                     f"setplot noise{2 * k + 1}",
-                     f"wrdata noise_{k:02d}.txt onoise_spectrum"]
+                     f"alter vbias_c dc = {bias['ct'][k]:.6f}"]
+        for current in CURRENTS:
+            # every noise run adds a spectrum plot and then an integrated one
+            summary = " 1" if k == zero else ""
+            commands += [f"noise v({current}) vsense_p lin 2 {_number(OFFSET)} {_number(frequency)}{summary}",
+                         f"setplot noise{plot}",
+                         f"wrdata noise_{k:02d}_{current}.txt onoise_spectrum"]
+            if k == zero:
+                commands += [f"write devices_{current}.raw"]
+            plot += 2
+
+    # the tune pin alone, its resistor noisy for this run only
+    commands += [f"alter vsense_p dc = {bias['tank_p'][zero]:.6f}",
+                 f"alter vsense_n dc = {bias['tank_n'][zero]:.6f}",
+                 f"alter vbias_c dc = {bias['ct'][zero]:.6f}",
+                 "alter rtune noisy = 1",
+                 f"noise v(vtune) vsense_p lin 2 {_number(OFFSET)} {_number(frequency)} 1",
+                 f"setplot noise{plot}",
+                 "write devices_tune.raw"]
     lines += _control(commands)
     return "\n".join(lines)
 
@@ -275,86 +393,180 @@ def _note(text):
     print(f"pnoise: {text}", file=sys.stderr)
 
 
-def run():
-    root = Path.cwd()
-    folder = Path(_setting("SIGNOFF_DIR"))
-    header, netlist = _setting("SIGNOFF_HEADER"), _setting("SIGNOFF_NETLIST")
-    code, tune = _code(), float(_setting("SIGNOFF_VTUNE"))
-    folder.mkdir(parents=True, exist_ok=True)
-    _spiceinit(folder)
-    macro = _macro(root, header, netlist, code, tune)
-    started = clock.monotonic()
-    _note(f"phase noise estimate at code {code}, tune {tune:g} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-          "from .noise at bias points weighted by an ISF from charge injections")
-
-    # settled cycle
-    _simulate(folder, "settle", settle_deck(macro, tune), ["settle.txt"])
-    settled = waveforms.read_waveforms(folder / "settle.txt", required=("xdut.tank_p", "xdut.tank_n", "xdut.ct"))
+def _settled(folder, name):
+    """Time, differential signal, late rising crossings, frequency and peak of a settle run."""
+    settled = waveforms.read_waveforms(folder / f"{name}.txt", required=("xdut.tank_p", "xdut.tank_n"))
     time = settled[settled.scale]
     signal = settled["xdut.tank_p"] - settled["xdut.tank_n"]
     crossings = rising_crossings(time, signal)
     late = crossings[crossings > SETTLE / 2]
     if late.size < 12:
-        raise BenchError(f"the settle run has {late.size} rising crossings after {SETTLE / 2 * 1e9:g} ns")
+        raise BenchError(f"{name} has {late.size} rising crossings after {SETTLE / 2 * 1e9:g} ns")
     period = float(np.mean(np.diff(late[-11:])))
-    frequency = 1 / period
     peak = float(np.mean(cycle_swing(time, signal, late[-11:]))) / 2
     if not peak > 0.1:
-        raise BenchError(f"the tank barely oscillates ({2 * peak:.3g} Vpp)")
+        raise BenchError(f"the tank barely oscillates in {name} ({2 * peak:.3g} Vpp)")
+    return settled, late, 1 / period, peak
+
+
+def _noise_lists(folder, frequency):
+    """S_pp, S_nn, S_dd and S_cc at the offset and at the carrier, one row a bias point."""
+    at_offset = {current: np.empty(POINTS) for current in CURRENTS}
+    at_carrier = {current: np.empty(POINTS) for current in CURRENTS}
+    for k in range(POINTS):
+        for current in CURRENTS:
+            spectrum = waveforms.read_waveforms(folder / f"noise_{k:02d}_{current}.txt", required=("onoise_spectrum",))
+            axis = spectrum[spectrum.scale]
+            if axis.size != 2 or not (np.isclose(axis[0], OFFSET) and np.isclose(axis[1], frequency)):
+                raise BenchError(f"noise_{k:02d}_{current}.txt does not hold the offset and the carrier frequency")
+            at_offset[current][k], at_carrier[current][k] = spectrum["onoise_spectrum"] ** 2
+    return at_offset, at_carrier
+
+
+def _shares(folder, current, row, prefix):
+    axis, columns = read_noise_raw(folder / f"devices_{current}.raw")
+    if axis.size != 2 or "onoise_spectrum" not in columns:
+        raise BenchError(f"devices_{current}.raw does not hold the two frequencies and the total")
+    devices = device_noise(columns, row)
+    quiet = [device for device in devices if instance_path(device) == "rtune" and devices[device] != 0]
+    if quiet:
+        raise BenchError(f"rtune is set noisy=0 but adds noise in devices_{current}.raw")
+    shares = device_shares(devices, float(columns["onoise_spectrum"][row]))
+    return {f"{prefix}{name}": value for name, value in shares.items()}
+
+
+def run():
+    root = Path.cwd()
+    folder = Path(_setting("SIGNOFF_DIR"))
+    header, netlist = _setting("SIGNOFF_HEADER"), _setting("SIGNOFF_NETLIST")
+    code, tune = _code(), float(_setting("SIGNOFF_VTUNE"))
+    temperature = float(_setting("SIGNOFF_TEMP"))
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    macro = _macro(root, header, netlist, code, tune)
+    started = clock.monotonic()
+    _note(f"phase noise estimate at code {code}, tune {tune:g} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+          "from .noise at bias points weighted by differential and common-mode ISFs from charge injections")
+
+    # settled cycle, and a second one at a higher tune voltage for K_vco
+    _simulate(folder, "settle", settle_deck(macro, tune), ["settle.txt"])
+    settled, late, frequency, peak = _settled(folder, "settle")
+    # step towards the middle of the 0.2 to 1.0 V range, so K_vco is read inside it
+    raised = tune + TUNE_STEP if tune + TUNE_STEP <= 1.0 + 1e-9 else tune - TUNE_STEP
+    _simulate(folder, "settle_tune", settle_deck(_macro(root, header, netlist, code, raised), raised, "settle_tune"),
+              ["settle_tune.txt"])
+    _, _, frequency_raised, _ = _settled(folder, "settle_tune")
+    kvco = (frequency_raised - frequency) / (raised - tune)
+    periods = np.diff(late[-11:])
+    drift = np.mean(periods[:5]) / np.mean(periods[-5:]) - 1
+    if abs(drift) > 1e-4:
+        _note(f"the period still drifts by {drift:.2g} over the settled cycles")
+    time = settled[settled.scale]
+    period = 1 / frequency
     nodes = {name: settled[f"xdut.{name}"] for name in ("tank_p", "tank_n", "ct")}
     phase, bias = cycle_samples(time, nodes, late[-2], late[-1])
+    zero = int(np.argmin(np.abs(bias["tank_p"] - bias["tank_n"])))
 
-    # noise at the bias points, and the coil inductance
-    _simulate(folder, "noise", noise_deck(macro, frequency, bias),
-              ["coil.txt"] + [f"noise_{k:02d}.txt" for k in range(POINTS)])
+    # noise at the bias points, the coil, and the tune pin
+    quiet = _macro(root, header, netlist, code, tune, quiet_tune=True)
+    products = ["coil.txt", "devices_tune.raw"] + [f"devices_{current}.raw" for current in CURRENTS]
+    products += [f"noise_{k:02d}_{current}.txt" for k in range(POINTS) for current in CURRENTS]
+    _simulate(folder, "noise", noise_deck(quiet, frequency, bias, zero), products)
     coil = waveforms.read_waveforms(folder / "coil.txt", required=("i(vlm)",))
-    nearest = int(np.argmin(np.abs(coil[coil.scale] - frequency)))
-    inductance = abs((1 / coil["i(vlm)"][nearest]).imag) / (TWO_PI * coil[coil.scale][nearest])
+    if not np.isclose(coil[coil.scale][0], frequency):
+        raise BenchError("coil.txt is not at the carrier frequency")
+    admittance = -coil["i(vlm)"][0]
+    if not (admittance.real > 0 and admittance.imag < 0):
+        raise BenchError(f"the lone coil reads {admittance:.4g} S, not a lossy inductance")
+    inductance = (1 / admittance).imag / (TWO_PI * frequency)
+    resistance = 1 / admittance.real
     capacitance = 1 / ((TWO_PI * frequency) ** 2 * inductance)
     charge_max = capacitance * peak
-    white, at_offset = np.empty(POINTS), np.empty(POINTS)
-    for k in range(POINTS):
-        spectrum = waveforms.read_waveforms(folder / f"noise_{k:02d}.txt", required=("onoise_spectrum",))
-        axis = spectrum[spectrum.scale]
-        if axis.size != 2 or not (np.isclose(axis[0], OFFSET) and np.isclose(axis[1], frequency)):
-            raise BenchError(f"noise_{k:02d}.txt does not hold the offset and the carrier frequency")
-        at_offset[k], white[k] = spectrum["onoise_spectrum"] ** 2
+    at_offset, at_carrier = _noise_lists(folder, frequency)
+    shares = _shares(folder, "dd", 1, "share_")
+    shares.update(_shares(folder, "cc", 0, "share_cm_"))
+    tune_axis, tune_columns = read_noise_raw(folder / "devices_tune.raw")
+    tune_devices = {instance_path(name): value for name, value in device_noise(tune_columns, 0).items()}
+    if not (np.isclose(tune_axis[0], OFFSET) and tune_devices.get("rtune", 0) > 0):
+        raise BenchError("devices_tune.raw holds no noise of rtune at the offset")
+    tune_psd = tune_devices["rtune"] ** 2
 
-    # isf, one run for each sign of charge
+    # isf, differential and common-mode injections taking turns, one run for each sign of charge
     charge = STEP * charge_max
-    moments = injection_times(late[0], period)
+    moments = injection_times(late[0], period, repeat=2)
     stop = moments[-1] + (GAP + FIT + 2) * period
     runs = {}
     for name, sign in (("isf_plus", 1), ("isf_minus", -1)):
-        corners = triangle_pwl(moments, sign * charge, WIDTH)
-        _simulate(folder, name, isf_deck(macro, tune, corners, stop, name), [f"{name}.txt"])
+        differential = triangle_pwl(moments[0::2], sign * charge, WIDTH)
+        common_mode = triangle_pwl(moments[1::2], sign * COMMON_STEP * charge, WIDTH)
+        _simulate(folder, name, isf_deck(macro, tune, differential, common_mode, stop, name), [f"{name}.txt"])
         perturbed = waveforms.read_waveforms(folder / f"{name}.txt", required=("xdut.tank_p", "xdut.tank_n"))
         runs[name] = isf_from_injections(perturbed[perturbed.scale],
                                          perturbed["xdut.tank_p"] - perturbed["xdut.tank_n"],
-                                         moments, sign * charge, FIT, GAP)
-    h = odd_isf(runs["isf_plus"], runs["isf_minus"], phase)
+                                         moments, sign * charge, FIT, GAP, width=WIDTH)
+    split = {}
+    for mode, part, scale in (("dm", slice(0, None, 2), 1), ("cm", slice(1, None, 2), COMMON_STEP)):
+        plus, minus = (Isf(runs[name].phase[part], runs[name].h[part] / scale, runs[name].dphi[part],
+                           runs[name].period[part]) for name in ("isf_plus", "isf_minus"))
+        split[mode] = (plus, minus, odd_isf(plus, minus, phase))
+    h_d, h_c = split["dm"][2], split["cm"][2]
     with open(folder / "isf.txt", "w") as stream:
-        waveforms.write_table(stream, {"index": np.arange(POINTS),
-                                       "phase_plus": runs["isf_plus"].phase, "h_plus": runs["isf_plus"].h,
-                                       "phase_minus": runs["isf_minus"].phase, "h_minus": runs["isf_minus"].h,
-                                       "period": runs["isf_plus"].period})
-    largest = max(float(np.max(np.abs(run.dphi))) for run in runs.values())
-    if not 1e-3 <= largest <= 1e-2:
-        _note(f"the largest phase step is {largest:.3g} rad, outside 1e-3 to 1e-2")
+        columns = {"index": np.arange(POINTS)}
+        for mode in ("dm", "cm"):
+            plus, minus, _ = split[mode]
+            columns.update({f"phase_plus_{mode}": plus.phase, f"h_plus_{mode}": plus.h,
+                            f"phase_minus_{mode}": minus.phase, f"h_minus_{mode}": minus.h})
+        waveforms.write_table(stream, columns)
+    steps = {mode: max(float(np.max(np.abs(run.dphi))) for run in split[mode][:2]) for mode in ("dm", "cm")}
+    # the even part of the two runs is what the pulses do to the time steps, the floor of the method
+    floor = {mode: float(np.max(np.abs(split[mode][0].dphi + split[mode][1].dphi) / 2)) for mode in ("dm", "cm")}
+    if not 1e-3 <= steps["dm"] <= 1e-2:
+        _note(f"the largest differential phase step is {steps['dm']:.3g} rad, outside 1e-3 to 1e-2")
+    for mode, name in (("dm", "differential"), ("cm", "common-mode")):
+        if not steps[mode] > 3 * floor[mode]:
+            _note(f"the largest {name} phase step, {steps[mode]:.3g} rad, is near the floor of {floor[mode]:.3g} rad")
 
     # weighting
+    s_dc, s_pn = cross_spectra(*(at_carrier[current] for current in CURRENTS))
+    excess = {current: np.maximum(at_offset[current] - at_carrier[current], 0.0) for current in CURRENTS}
+    cross_spectra(*(at_offset[current] for current in CURRENTS))
+    white = white_terms(phase, h_d, h_c, at_carrier["dd"], at_carrier["cc"], s_dc)
+    flicker = flicker_terms(phase, h_d, h_c, excess["pp"], excess["nn"], excess["cc"] - excess["dd"])
+    swapped = flicker_terms(phase, -h_d, h_c, excess["nn"], excess["pp"], excess["cc"] - excess["dd"])
+    total = white + flicker
     with open(folder / "noise.txt", "w") as stream:
-        waveforms.write_table(stream, {"index": np.arange(POINTS), "phase": phase, **bias, "h": h,
-                                       "psd_white": white, "psd_offset": at_offset})
-    total, white_only = combined_dbc(phase, h, white, at_offset)
-    h_rms = np.sqrt(cycle_average(phase, h ** 2))
-    h_mean = cycle_average(phase, h)
-    figures = {"pn_1mhz_dbc": total, "pn_white_1mhz_dbc": white_only, "isf_rms": h_rms * charge_max}
+        waveforms.write_table(stream, {"index": np.arange(POINTS), "phase": phase, **bias, "h_d": h_d, "h_c": h_c,
+                                       **{f"s_{current}_carrier": at_carrier[current] for current in CURRENTS},
+                                       **{f"s_{current}_offset": at_offset[current] for current in CURRENTS}})
+    figures = {
+        "pn_1mhz_dbc": dbc(total.total),
+        "pn_dm_1mhz_dbc": dbc(total.dm),
+        "pn_cm_1mhz_dbc": dbc(total.cm),
+        "pn_cross_share": total.cross / total.total,
+        "pn_white_1mhz_dbc": dbc(white.total),
+        "isf_rms": np.sqrt(cycle_average(phase, h_d ** 2)) * charge_max,
+        "isf_cm_rms": np.sqrt(cycle_average(phase, h_c ** 2)) * charge_max,
+    }
+    figures.update(shares)
+    figures["pn_coil_1mhz_dbc"] = coil_dbc(resistance, temperature, capacitance, peak, OFFSET)
+    figures["noise_factor_db"] = figures["pn_1mhz_dbc"] - figures["pn_coil_1mhz_dbc"]
+    figures["kvco_mhz_per_v"] = kvco / 1e6
+    figures["pn_tune_1mhz_dbc"] = dbc(tune_psd * kvco ** 2 / (2 * OFFSET ** 2))
     if not all(np.isfinite(list(figures.values()))):
         raise BenchError("a figure is not finite")
+
+    largest = max((name for name, _ in GROUPS), key=lambda name: shares[f"share_{name}"])
+    largest_cm = max((name for name, _ in GROUPS), key=lambda name: shares[f"share_cm_{name}"])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     _note(f"f0 {frequency / 1e9:.4f} GHz, swing {2 * peak:.3f} Vpp, L_dm {inductance * 1e9:.3f} nH, "
-          f"C_dm {capacitance * 1e15:.1f} fF, dq {charge * 1e15:.3f} fC, largest step {largest:.3g} rad, "
-          f"mean h / rms h {h_mean / h_rms:.3g}, {clock.monotonic() - started:.0f} s")
+          f"R_p {resistance:.0f} ohm, C_dm {capacitance * 1e15:.1f} fF, dq {charge * 1e15:.3f} fC, "
+          f"largest step {steps['dm']:.3g} rad (cm {steps['cm']:.3g}, floor {floor['cm']:.2g}), "
+          f"flicker {dbc(flicker.total) if flicker.total > 0 else float('-inf'):.1f} dBc/Hz "
+          f"({dbc(swapped.total) if swapped.total > 0 else float('-inf'):.1f} with the sides swapped), "
+          f"4kT/R_p {4 * BOLTZMANN * (temperature + 273.15) / resistance:.3g} A^2/Hz, "
+          f"largest contributor {largest} ({shares['share_' + largest]:.2f} of the differential noise at the carrier, "
+          f"bias point {zero}), common mode at the offset {largest_cm} ({shares['share_cm_' + largest_cm]:.2f}), "
+          f"{clock.monotonic() - started:.0f} s, ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

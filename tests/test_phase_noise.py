@@ -98,6 +98,21 @@ def test_lc_isf_is_cosine_over_qmax():
     assert result.h[0] > 0.9 * scale
 
 
+def test_crossing_inside_a_pulse_is_not_fitted():
+    # the phase ramps across an 8 ps pulse centred 1 ps after a rising crossing, so that crossing moves
+    width, step = 8e-12, 1e-2
+    time = grid(20 / F0, step=0.2e-12)
+    moment = 6 / F0 + 1e-12
+    ramp = np.clip((time - moment + width / 2) / width, 0, 1)
+    signal = np.sin(OMEGA * time + step * ramp)
+    pulsed = phase_noise.isf_from_injections(time, signal, [moment], DQ, width=width)
+    assert pulsed.dphi[0] == pytest.approx(step, abs=2e-5)
+    assert pulsed.phase[0] == pytest.approx(OMEGA * 1e-12, abs=1e-3)
+    assert abs(phase_noise.isf_from_injections(time, signal, [moment], DQ).dphi[0] - step) > 1e-3
+    with pytest.raises(ValueError):
+        phase_noise.isf_from_injections(time, signal, [moment], DQ, width=-1e-12)
+
+
 @pytest.mark.parametrize("case", ["early", "late", "crowded", "unsorted", "no_charge"])
 def test_bad_injections_fail(case):
     time, signal, moments = jumping_sine(np.full(6, 1e-3))
@@ -190,24 +205,31 @@ def test_bad_noise_fails(case):
 
 # flicker term
 
+def differential_flicker(phase, h, psd, offset=1e6):
+    """A source on both sides in antiphase, i_p = -i_n, so S_dd is its own PSD and S_cc is 0."""
+    psd = np.asarray(psd, dtype=float)
+    return phase_noise.flicker_terms(phase, h, np.zeros_like(np.asarray(h, dtype=float)), psd, psd, -psd,
+                                     offset).total
+
+
 def test_flicker_of_a_constant_isf():
     h, psd = np.full(16, 2e12), np.full(16, 1e-22)
-    value = phase_noise.flicker_noise(PHASES, h, psd)
+    value = differential_flicker(PHASES, h, psd)
     assert value == pytest.approx(20.0 ** 2 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
     assert 10 * np.log10(value) == pytest.approx(phase_noise.phase_noise_dbc(PHASES, h, psd), abs=1e-9)
-    at_10 = phase_noise.flicker_noise(PHASES, h, psd, offset=10e6)
+    at_10 = differential_flicker(PHASES, h, psd, offset=10e6)
     assert 10 * np.log10(at_10 / value) == pytest.approx(-20, abs=1e-9)
 
 
 def test_flicker_follows_the_isf_mean():
     psd = 1e-22 * (1 + np.sin(PHASES) ** 2)
     scale = 1 / (CAPACITANCE * AMPLITUDE)
-    assert phase_noise.flicker_noise(PHASES, scale * np.cos(PHASES), psd) < 1e-12 * phase_noise.flicker_noise(
+    assert differential_flicker(PHASES, scale * np.cos(PHASES), psd) < 1e-12 * differential_flicker(
         PHASES, np.full(16, scale), psd)
-    shifted = phase_noise.flicker_noise(PHASES, scale * (np.cos(PHASES) + 0.1), psd)
+    shifted = differential_flicker(PHASES, scale * (np.cos(PHASES) + 0.1), psd)
     expected = (0.1 * scale * np.mean(np.sqrt(psd))) ** 2 / (2 * (2 * np.pi * 1e6) ** 2)
     assert shifted == pytest.approx(expected, rel=1e-9)
-    assert phase_noise.flicker_noise(PHASES, -scale * (np.cos(PHASES) + 0.1), psd) == pytest.approx(expected, rel=1e-9)
+    assert differential_flicker(PHASES, -scale * (np.cos(PHASES) + 0.1), psd) == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("case", ["length", "negative", "nan", "offset", "phases"])
@@ -224,7 +246,7 @@ def test_bad_flicker_fails(case):
     elif case == "phases":
         phase = PHASES[:8]
     with pytest.raises(ValueError):
-        phase_noise.flicker_noise(phase, h, psd, offset)
+        differential_flicker(phase, h, psd, offset)
 
 
 # command line
@@ -251,3 +273,153 @@ def test_commands(tmp_path, monkeypatch, capsys):
     assert phase_noise.main(["isf", "isf_run.txt", "--dq", str(DQ), "--times", "1e-10," + times]) != 0
     captured = capsys.readouterr()
     assert captured.out == "" and captured.err.count("model.phase_noise") == 2
+
+
+# differential and common-mode terms
+
+SCALE = 2 * (2 * np.pi * 1e6) ** 2
+
+
+def test_cross_spectra_of_a_side_source_and_a_common_source():
+    side, common = 3e-22 * (1 + 0.5 * np.sin(PHASES)), 1e-22 * (2 + np.cos(PHASES))
+    s_dc, s_pn = phase_noise.cross_spectra(side + common, common, side / 4, side / 4 + common)
+    assert np.allclose(s_dc, side / 4, rtol=1e-12)
+    assert np.allclose(s_pn, common, rtol=1e-12)
+    s_dc, s_pn = phase_noise.cross_spectra(common, side + common, side / 4, side / 4 + common)
+    assert np.allclose(s_dc, -side / 4, rtol=1e-12)
+
+
+@pytest.mark.parametrize("case", ["length", "sum", "negative", "nan", "shape"])
+def test_garbled_side_noise_fails(case):
+    s_pp, s_nn, s_dd, s_cc = (np.full(16, value) for value in (4e-22, 2e-22, 1e-22, 2e-22))
+    phase_noise.cross_spectra(s_pp, s_nn, s_dd, s_cc)
+    if case == "length":
+        s_cc = s_cc[:-1]
+    elif case == "sum":
+        s_dd = s_dd.copy()
+        s_dd[7] *= 1.01
+    elif case == "negative":
+        s_pp, s_nn = s_pp.copy(), s_nn.copy()
+        s_pp[2], s_nn[2] = -1e-24, 6e-22 + 1e-24
+    elif case == "nan":
+        s_nn = s_nn.copy()
+        s_nn[0] = np.nan
+    elif case == "shape":
+        s_pp, s_nn, s_dd, s_cc = (values.reshape(4, 4) for values in (s_pp, s_nn, s_dd, s_cc))
+    with pytest.raises(ValueError):
+        phase_noise.cross_spectra(s_pp, s_nn, s_dd, s_cc)
+
+
+def test_white_terms_by_hand():
+    h_d, h_c = 2e12 * np.cos(PHASES), np.full(16, 1e12)
+    s_dd, s_cc, s_dc = np.full(16, 1e-22), 4e-23 * (1.5 + np.cos(PHASES)), 1e-23 * np.cos(PHASES)
+    # avg(h_d^2 S_dd) = 4e24 1e-22 / 2, avg(h_c^2 S_cc) = 1e24 4e-23 1.5, 2 avg(h_d h_c S_dc) = 2 2e12 1e12 1e-23 / 2
+    terms = phase_noise.white_terms(PHASES, h_d, h_c, s_dd, s_cc, s_dc)
+    assert terms.dm == pytest.approx(200 / SCALE, rel=1e-12)
+    assert terms.cm == pytest.approx(60 / SCALE, rel=1e-12)
+    assert terms.cross == pytest.approx(20 / SCALE, rel=1e-12)
+    assert terms.total == pytest.approx(280 / SCALE, rel=1e-12)
+    flipped = phase_noise.white_terms(PHASES, h_d, -h_c, s_dd, s_cc, s_dc)
+    assert flipped.cross == pytest.approx(-20 / SCALE, rel=1e-12)
+    assert flipped.dm == pytest.approx(terms.dm) and flipped.cm == pytest.approx(terms.cm)
+    alone = phase_noise.white_terms(PHASES, h_d, np.zeros(16), s_dd, s_cc, s_dc)
+    assert 10 * np.log10(alone.total) == pytest.approx(phase_noise.phase_noise_dbc(PHASES, h_d, s_dd), abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["length", "nan", "negative", "coherence"])
+def test_bad_white_terms_fail(case):
+    h_d, h_c = 2e12 * np.cos(PHASES), np.full(16, 1e12)
+    s_dd, s_cc, s_dc = np.full(16, 1e-22), np.full(16, 4e-23), np.full(16, 1e-23)
+    if case == "length":
+        s_dc = s_dc[:-1]
+    elif case == "nan":
+        h_c[3] = np.nan
+    elif case == "negative":
+        s_cc[4] = -1e-23
+    elif case == "coherence":
+        s_dc[5] = 1e-22
+    with pytest.raises(ValueError):
+        phase_noise.white_terms(PHASES, h_d, h_c, s_dd, s_cc, s_dc)
+
+
+FLICKER_H_D = 2e12 * (0.5 + np.cos(PHASES))
+FLICKER_H_C = 1e12 * (0.3 + np.cos(PHASES))
+
+
+def flicker(f_pp, f_nn, f_pn):
+    terms = phase_noise.flicker_terms(PHASES, FLICKER_H_D, FLICKER_H_C, f_pp, f_nn, f_pn)
+    return np.array([terms.dm, terms.cm, terms.cross]) * SCALE
+
+
+def test_flicker_of_a_common_source():
+    s = np.full(16, 1e-22)
+    # C = avg(h_c) sqrt(s) = 0.3e12 1e-11 = 3, and no differential part
+    assert np.allclose(flicker(s, s, s), [0, 9, 0], rtol=0, atol=1e-9)
+    assert np.allclose(flicker(s, s, 1.5 * s), [0, 9, 0], rtol=0, atol=1e-9)
+
+
+def test_flicker_of_one_side():
+    s, zero = np.full(16, 1e-22), np.zeros(16)
+    # a_d = a_c = sqrt(s) / 2 on side p, so D = 1e12 1e-11 / 2 = 5 and C = 0.3e12 1e-11 / 2 = 1.5
+    assert np.allclose(flicker(s, zero, zero), [25, 2.25, 15], rtol=1e-9)
+    # on side n a_d changes sign, and so does the cross term
+    assert np.allclose(flicker(zero, s, zero), [25, 2.25, -15], rtol=1e-9)
+    # both sides, uncorrelated, add in power
+    assert np.allclose(flicker(s, s, zero), [50, 4.5, 0], rtol=1e-9, atol=1e-9)
+
+
+def test_flicker_of_a_differential_source():
+    s = np.full(16, 1e-22)
+    assert np.allclose(flicker(s, s, -s), [100, 0, 0], rtol=1e-9, atol=1e-9)
+
+
+def test_flicker_follows_the_phase_of_the_noise():
+    s = 1e-22 * (1 + np.cos(PHASES)) ** 2
+    zero = np.zeros(16)
+    # sqrt(s) = 1e-11 (1 + cos), avg(h_d sqrt(s)) = 2e12 1e-11 (0.5 + 0.5) / 2 on side p
+    dm, cm, cross = flicker(s, zero, zero)
+    assert dm == pytest.approx(10.0 ** 2, rel=1e-9)
+    assert cm == pytest.approx((1e12 * 1e-11 * (0.3 + 0.5) / 2) ** 2, rel=1e-9)
+    assert cross == pytest.approx(2 * 10.0 * 4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["length", "nan", "negative", "offset"])
+def test_bad_flicker_terms_fail(case):
+    f_pp, f_nn, f_pn, offset = np.full(16, 1e-22), np.full(16, 1e-22), np.zeros(16), 1e6
+    if case == "length":
+        f_nn = f_nn[:8]
+    elif case == "nan":
+        f_pn[1] = np.nan
+    elif case == "negative":
+        f_pp[9] = -1e-22
+    elif case == "offset":
+        offset = 0.0
+    with pytest.raises(ValueError):
+        phase_noise.flicker_terms(PHASES, FLICKER_H_D, FLICKER_H_C, f_pp, f_nn, f_pn, offset)
+
+
+def test_dbc_of_nothing_fails():
+    assert phase_noise.dbc(1e-12) == pytest.approx(-120.0)
+    for value in (0.0, -1e-12, np.nan):
+        with pytest.raises(ValueError):
+            phase_noise.dbc(value)
+
+
+# coil alone
+
+def test_coil_alone():
+    assert 4 * phase_noise.BOLTZMANN * 300.15 / 1726 == pytest.approx(9.6e-24, rel=2e-3)
+    capacitance = 1 / ((2 * np.pi * 4.934e9) ** 2 * 4.7e-9)
+    assert capacitance == pytest.approx(221e-15, rel=2e-3)
+    value = phase_noise.coil_dbc(1726, 27, 221e-15, 1.97)
+    assert value == pytest.approx(-125.0, abs=0.3)
+    assert phase_noise.coil_dbc(1726, 27, 221e-15, 2 * 1.97) - value == pytest.approx(-20 * np.log10(2), abs=1e-9)
+    assert phase_noise.coil_dbc(863, 27, 221e-15, 1.97) - value == pytest.approx(10 * np.log10(2), abs=1e-9)
+    assert phase_noise.coil_dbc(1726, 85, 221e-15, 1.97) > value
+
+
+@pytest.mark.parametrize("arguments", [(0, 27, 221e-15, 1.97), (1726, -300, 221e-15, 1.97),
+                                       (1726, 27, np.nan, 1.97), (1726, 27, 221e-15, -1.0)])
+def test_bad_coil_fails(arguments):
+    with pytest.raises(ValueError):
+        phase_noise.coil_dbc(*arguments)

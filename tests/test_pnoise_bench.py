@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import pnoise_bench
-from model.phase_noise import Isf, phase_noise_dbc
+from model.phase_noise import Isf
 
 TWO_PI = 2 * np.pi
 PERIOD = 2e-10
@@ -152,30 +152,89 @@ def test_bad_opposite_runs_fail(case):
         pnoise_bench.odd_isf(plus, minus, [0.5])
 
 
-# combined figure
+# repeated phases
 
-def test_zero_mean_isf_adds_no_flicker():
-    phase = TWO_PI * (np.arange(16) + 0.5) / 16
-    h = 2e12 * np.cos(phase)
-    white = np.full(16, 8e-23)
-    total, white_only = pnoise_bench.combined_dbc(phase, h, white, 20 * white)
-    assert white_only == pytest.approx(phase_noise_dbc(phase, h, white))
-    assert total == pytest.approx(white_only, abs=1e-9)
-
-
-def test_constant_isf_adds_flicker():
-    phase = TWO_PI * (np.arange(16) + 0.5) / 16
-    h, white = np.full(16, 2e12), np.full(16, 1e-22)
-    total, white_only = pnoise_bench.combined_dbc(phase, h, white, 4 * white)
-    assert total - white_only == pytest.approx(10 * np.log10(4), abs=1e-9)
-    below, _ = pnoise_bench.combined_dbc(phase, h, white, white / 2)
-    assert below == pytest.approx(white_only, abs=1e-9)
-
-
-def test_bad_combination_fails():
-    phase = TWO_PI * (np.arange(16) + 0.5) / 16
+def test_injection_times_repeat_each_phase():
+    moments = pnoise_bench.injection_times(1e-9, PERIOD, count=16, spacing=5, repeat=2)
+    assert moments.size == 32
+    fraction = np.mod((moments - 1e-9) / PERIOD, 1)
+    assert np.allclose(fraction[0::2], (np.arange(16) + 0.5) / 16)
+    assert np.allclose(fraction[1::2], fraction[0::2])
+    assert np.allclose(np.diff(moments)[0::2], 5 * PERIOD)
+    assert np.allclose(pnoise_bench.injection_times(1e-9, PERIOD, repeat=1), pnoise_bench.injection_times(1e-9, PERIOD))
     with pytest.raises(ValueError):
-        pnoise_bench.combined_dbc(phase, np.ones(16), np.full(16, 1e-22), np.full(15, 1e-22))
+        pnoise_bench.injection_times(1e-9, PERIOD, repeat=0)
+
+
+# device noise
+
+CASE = Path(__file__).parent / "cases" / "noise_devices.txt"
+
+
+def test_device_noise_from_a_raw_file():
+    axis, columns = pnoise_bench.read_noise_raw(CASE)
+    assert np.allclose(axis, [1e6, 5e9])
+    devices = pnoise_bench.device_noise(columns, 1)
+    assert sorted(devices) == ["r.xdut.xcoil.rser", "r.xdut.xcore.xbank.rsw", "r.xdut.xcore.xpair.rleft",
+                               "r.xdut.xcore.xpair.rright", "rload"]
+    # the resistors are in parallel, so each one's share is its conductance over the sum (rtune is noisy=0)
+    conductance = {"pair": 1 / 2 + 1 / 3, "bank": 1 / 5, "coil": 1 / 4, "rest": 1 / 10}
+    shares = pnoise_bench.device_shares(devices, float(columns["onoise_spectrum"][1]))
+    for name, value in conductance.items():
+        assert shares[name] == pytest.approx(value / sum(conductance.values()), rel=1e-6)
+    assert shares["header"] == 0 and shares["varactors"] == 0
+    assert sum(shares.values()) == pytest.approx(1, rel=1e-9)
+
+
+def test_device_totals_and_paths():
+    columns = {"frequency": np.array([1e6]), "onoise_spectrum": np.array([5.0]),
+               "onoise_n.xdut.xhdr.xmh.nsg13_lv_pmos": np.array([3.0]),
+               "onoise_n.xdut.xhdr.xmh.nsg13_lv_pmos_flicker": np.array([2.0]),
+               "onoise_n.xdut.xhdr.xmh.nsg13_lv_pmos thermal noise": np.array([1.0]),
+               "onoise_n.xdut.xbuf.xbias_p.nr1_body 1/f noise": np.array([0.5]),
+               "onoise_n.xdut.xbuf.xbias_p.nr1": np.array([4.0]),
+               "onoise_n.xdut.xbuf.xbias_p.nr1_body": np.array([0.6])}
+    devices = pnoise_bench.device_noise(columns, 0)
+    assert devices == {"n.xdut.xhdr.xmh.nsg13_lv_pmos": 3.0, "n.xdut.xbuf.xbias_p.nr1": 4.0}
+    shares = pnoise_bench.device_shares(devices, 5.0)
+    assert shares["header"] == pytest.approx(9 / 25) and shares["buffer"] == pytest.approx(16 / 25)
+    assert pnoise_bench.instance_path("n.xdut.xcore.xpair.xm1.nsg13_hv_nmos") == "xdut.xcore.xpair.xm1.nsg13_hv_nmos"
+    assert pnoise_bench.instance_path("rtune") == "rtune"
+    assert pnoise_bench.device_shares({"r.xdut.xcorex.r1": 1.0}, 1.0)["rest"] == 1.0
+
+
+@pytest.mark.parametrize("case", ["sum", "amplitudes", "empty", "total", "nan"])
+def test_bad_device_shares_fail(case):
+    devices, total = {"r.xdut.xcoil.r1": 3.0, "r.xdut.xhdr.r2": 4.0}, 5.0
+    pnoise_bench.device_shares(devices, total)
+    if case == "sum":
+        total = 5.1
+    elif case == "amplitudes":
+        total = 7.0
+    elif case == "empty":
+        devices = {}
+    elif case == "total":
+        total = 0.0
+    elif case == "nan":
+        devices["r.xdut.xhdr.r2"] = np.nan
+    with pytest.raises(ValueError):
+        pnoise_bench.device_shares(devices, total)
+
+
+@pytest.mark.parametrize("case", ["count", "values", "text", "empty"])
+def test_garbled_raw_file_fails(tmp_path, case):
+    lines = CASE.read_text().splitlines()
+    if case == "count":
+        lines = [line.replace("No. Variables: 18", "No. Variables: 19") for line in lines]
+    elif case == "values":
+        lines = lines[:-3]
+    elif case == "text":
+        lines[-2] = "\tnan"
+    elif case == "empty":
+        lines = []
+    (tmp_path / "bad.raw").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        pnoise_bench.read_noise_raw(tmp_path / "bad.raw")
 
 
 # decks
@@ -186,6 +245,25 @@ def test_code_bits_reach_the_pins():
     assert "vcd1 code1n 0 {vdd*1}" in lines
     assert "vcd2 code2n 0 {vdd*0}" in lines
     assert "vtune tune_src 0 0.2" in lines
+    assert "rtune tune_src vtune 1k" in lines
+    assert "rtune tune_src vtune 1k noisy=0" in pnoise_bench._macro(Path("/p"), "h", "c", 5, 0.2, quiet_tune=True)
+
+
+def test_noise_deck_frees_the_centre_tap():
+    bias = {"tank_p": np.array([1.5, 0.7]), "tank_n": np.array([0.7, 1.5]), "ct": np.array([1.08, 1.07])}
+    macro = pnoise_bench._macro(Path("/p"), "h", "c", 4, 0.6, quiet_tune=True)
+    deck = pnoise_bench.noise_deck(macro, 4.9e9, bias, 1).splitlines()
+    assert not any(line.startswith("vsense_c") for line in deck)
+    assert "lbias_c bias_c xdut.ct 1e6" in deck and "alter vbias_c dc = 1.070000" in deck
+    noise = [line for line in deck if line.startswith("noise ")]
+    assert len(noise) == 9 and noise[-1].startswith("noise v(vtune)") and noise[-1].endswith(" 1")
+    assert [line.split()[1] for line in noise[:4]] == ["v(pp)", "v(nn)", "v(dd)", "v(cc)"]
+    assert all(line.endswith(" 1") == (position >= 4) for position, line in enumerate(noise))
+    assert deck.index("alter rtune noisy = 1") > max(deck.index(line) for line in noise[:-1])
+    plots = [line for line in deck if line.startswith("setplot")]
+    assert plots == [f"setplot noise{2 * k + 1}" for k in range(9)]
+    assert "hdd dd 0 poly(2) vsense_p vsense_n 0 0.5 -0.5" in deck
+    assert "hcc cc 0 poly(2) vsense_p vsense_n 0 0.5 0.5" in deck
 
 
 def test_missing_setting_fails(monkeypatch, capsys):
