@@ -31,3 +31,6 @@ pairs() {
 
 python3 -m model.measure wake wake.txt --release-signal xdut.core_pd --plus $top.tank_p --minus $top.tank_n $(pairs "$tank")
 python3 -m model.measure vmax wake.txt --name vgs_lv_max_v $(pairs "$lv")
+
+# vtune departure after release, averaged over about one period of the tank
+python3 -m model.measure step wake.txt --release-signal xdut.core_pd --signal vtune --average 0.2e-9 --name vtune_step_mv

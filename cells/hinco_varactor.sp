@@ -4,22 +4,13 @@
 xv1 vtune tank_p vtune vss sg13_hv_nmos w=42u l=0.45u ng=14
 xv2 vtune tank_n vtune vss sg13_hv_nmos w=42u l=0.45u ng=14
 
-* local decoupling, 16 x 1.3 pf
-* the tank's common-mode step at release must move vtune by well under 0.1% of f
+* local decoupling, 6 x 1.35 pf
+* the centre tap's rise at release pumps charge through the varactor gates into vtune, and 8.1 pf
+* holds the frequency error from it under 0.1% of f with cmim at 0.9x (wake and tuning benches)
 xc1 vtune vss cap_cmim w=30u l=30u
 xc2 vtune vss cap_cmim w=30u l=30u
 xc3 vtune vss cap_cmim w=30u l=30u
 xc4 vtune vss cap_cmim w=30u l=30u
 xc5 vtune vss cap_cmim w=30u l=30u
 xc6 vtune vss cap_cmim w=30u l=30u
-xc7 vtune vss cap_cmim w=30u l=30u
-xc8 vtune vss cap_cmim w=30u l=30u
-xc9 vtune vss cap_cmim w=30u l=30u
-xc10 vtune vss cap_cmim w=30u l=30u
-xc11 vtune vss cap_cmim w=30u l=30u
-xc12 vtune vss cap_cmim w=30u l=30u
-xc13 vtune vss cap_cmim w=30u l=30u
-xc14 vtune vss cap_cmim w=30u l=30u
-xc15 vtune vss cap_cmim w=30u l=30u
-xc16 vtune vss cap_cmim w=30u l=30u
 .ends hinco_varactor

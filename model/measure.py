@@ -169,6 +169,45 @@ def wake_time(time, signal, release, window=20e-9, min_swing=1.2, max_drift=1e-3
     return Wake(settle - release, True, run_length, swing, frequency, drift)
 
 
+def running_mean(time, signal, width):
+    """Mean over a window of the given width centred on each sample, valid where the window fits."""
+    time, signal = _pair(time, signal)
+    if width <= 0:
+        return time, signal
+    if width > time[-1] - time[0]:
+        raise ValueError(f"the run is shorter than the {width * 1e9:.3g} ns averaging window")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))])
+    keep = (time - width / 2 >= time[0]) & (time + width / 2 <= time[-1])
+    centres = time[keep]
+    upper = np.interp(centres + width / 2, time, area)
+    lower = np.interp(centres - width / 2, time, area)
+    return centres, (upper - lower) / width
+
+
+def settled_step(time, signal, release, window=20e-9, average=0.0):
+    """Largest departure from release to the end from the mean over the final window.
+
+    The signal is first averaged over a window of width average, so that
+    ripple at the oscillation frequency does not count as a step.
+    """
+    time, signal = _pair(time, signal)
+    end = time[-1]
+    if not time[0] <= release < end:
+        raise ValueError(f"release at {release:.4g} s lies outside the run")
+    if end - release < window:
+        raise ValueError(f"the run ends {(end - release) * 1e9:.3g} ns after release, "
+                         f"shorter than the {window * 1e9:.3g} ns final window")
+    final_time, final_signal = _pair(time[time >= end - window], signal[time >= end - window])
+    final = np.trapezoid(final_signal, final_time) / (final_time[-1] - final_time[0])
+
+    centres, smooth = running_mean(time, signal, average)
+    after = smooth[centres >= release]
+    if after.size == 0:
+        raise ValueError("no averaged sample after release")
+    index = int(np.argmax(np.abs(after - final)))
+    return float(after[index] - final), float(centres[centres >= release][index])
+
+
 def largest_terminal_voltage(nodes, pairs):
     """Largest absolute difference over the run between the nodes of any pair, with 0 as ground."""
     pairs = list(pairs)
@@ -249,15 +288,18 @@ def _pairs(texts):
     return pairs
 
 
+def _release(arguments, data):
+    if arguments.release is not None:
+        return arguments.release
+    if arguments.release_signal is not None:
+        return falling_edge(data[data.scale], data[arguments.release_signal])
+    raise ValueError("give --release or --release-signal")
+
+
 def _wake(arguments):
     data = waveforms.read_waveforms(waveforms.run_path(arguments.file))
     time = data[data.scale]
-    if arguments.release is not None:
-        release = arguments.release
-    elif arguments.release_signal is not None:
-        release = falling_edge(time, data[arguments.release_signal])
-    else:
-        raise ValueError("give --release or --release-signal")
+    release = _release(arguments, data)
     result = wake_time(time, _signal(arguments, data), release, cycles=arguments.cycles)
     if not result.settled:
         print(f"not settled: {result.reason}", file=sys.stderr)
@@ -269,6 +311,13 @@ def _wake(arguments):
 def _vmax(arguments):
     data = waveforms.read_waveforms(waveforms.run_path(arguments.file))
     _print(arguments.name, largest_terminal_voltage(data, _pairs(arguments.pair))[0])
+
+
+def _step(arguments):
+    data = waveforms.read_waveforms(waveforms.run_path(arguments.file))
+    step, _ = settled_step(data[data.scale], _signal(arguments, data), _release(arguments, data), arguments.window,
+                           arguments.average)
+    _print(arguments.name, abs(step) * 1e3)
 
 
 def _tuning(arguments):
@@ -313,6 +362,16 @@ def _parser():
     vmax.add_argument("--pair", action="append", required=True, metavar="NODE:NODE")
     vmax.add_argument("--name", default="vmax_v")
     vmax.set_defaults(run=_vmax)
+
+    step = commands.add_parser("step", help="largest departure after release from the final mean, in mV")
+    step.add_argument("file")
+    step.add_argument("--release", type=float, help="release time in s")
+    step.add_argument("--release-signal", help="vector whose falling edge is the release")
+    step.add_argument("--window", type=float, default=20e-9, help="final window in s")
+    step.add_argument("--average", type=float, default=0.0, help="running-mean width in s")
+    step.add_argument("--name", default="step_mv")
+    signal_options(step)
+    step.set_defaults(run=_step)
 
     tuning = commands.add_parser("tuning", help="band, overlap and swing figures")
     tuning.add_argument("template", help="file name with {code} and {tune}, such as tune_{code}_{tune}.txt")

@@ -166,6 +166,67 @@ def test_wake_bad_release():
         measure.wake_time(time, signal, END - 10e-9)
 
 
+# settled step
+
+def tune_disturbance(step, tau=3e-9, final=0.6, ripple=0.0):
+    """A node held at final until release, kicked by step at release and decaying with tau."""
+    time = grid(100e-9, step=2e-12)
+    after = np.clip(time - RELEASE, 0, None)
+    kick = np.where(time > RELEASE, step * np.exp(-after / tau), 0.0)
+    return time, final + kick + ripple * np.sin(2 * np.pi * 2 * F0 * time)
+
+
+@pytest.mark.parametrize("step", [8e-3, -8e-3, 20e-3])
+def test_settled_step_sign_and_size(step):
+    time, signal = tune_disturbance(step)
+    value, when = measure.settled_step(time, signal, RELEASE)
+    assert value == pytest.approx(step, rel=1e-2)
+    assert when == pytest.approx(RELEASE, abs=10e-12)
+
+
+def test_settled_step_against_a_slow_tail():
+    # the final mean still holds part of a 20 ns decay, and the step is read from it
+    time, signal = tune_disturbance(10e-3, tau=20e-9)
+    tail = time >= time[-1] - 20e-9
+    final = np.mean(signal[tail])
+    value, _ = measure.settled_step(time, signal, RELEASE)
+    assert value == pytest.approx(0.6 + 10e-3 - final, rel=1e-2)
+    assert final - 0.6 > 0.3e-3
+
+
+def test_settled_step_averages_ripple():
+    time, signal = tune_disturbance(5e-3, ripple=20e-3)
+    assert measure.settled_step(time, signal, RELEASE)[0] > 20e-3
+    value, _ = measure.settled_step(time, signal, RELEASE, average=1 / F0)
+    assert value == pytest.approx(5e-3 * np.exp(-0.5 / F0 / 3e-9), rel=3e-2)
+
+
+def test_settled_step_later_larger_departure():
+    time, signal = tune_disturbance(4e-3)
+    signal = signal - 9e-3 * np.exp(-((time - 50e-9) / 1e-9) ** 2)
+    value, when = measure.settled_step(time, signal, RELEASE)
+    assert value == pytest.approx(-9e-3, rel=1e-2)
+    assert when == pytest.approx(50e-9, abs=10e-12)
+
+
+def test_settled_step_ignores_before_release():
+    time, signal = tune_disturbance(4e-3)
+    signal = signal + np.where(time < RELEASE - 1e-9, 50e-3, 0.0)
+    assert measure.settled_step(time, signal, RELEASE)[0] == pytest.approx(4e-3, rel=1e-2)
+
+
+def test_settled_step_bad_input():
+    time, signal = tune_disturbance(4e-3)
+    with pytest.raises(ValueError):
+        measure.settled_step(time, signal, time[-1] + 1e-9)
+    with pytest.raises(ValueError):
+        measure.settled_step(time, signal, time[-1] - 10e-9)
+    with pytest.raises(ValueError):
+        measure.settled_step(time, signal, RELEASE, average=200e-9)
+    with pytest.raises(ValueError):
+        measure.settled_step(time, signal[:-1], RELEASE)
+
+
 # terminal voltage
 
 def test_largest_terminal_voltage():
@@ -314,3 +375,33 @@ def test_vmax_command_named_figure(tmp_path, capsys):
     result = figures(capsys.readouterr().out)
     assert list(result) == ["vgs_lv_max_v"]
     assert result["vgs_lv_max_v"] == pytest.approx(1.4)
+
+
+def test_step_command(tmp_path, monkeypatch, capsys):
+    time, tune = tune_disturbance(-12e-3, ripple=5e-3)
+    core_pd = np.where(time < RELEASE, 1.2, 0.0)
+    save(tmp_path / "wake.txt", {"time": time, "v(vtune)": tune, "v(core_pd)": core_pd})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["step", "wake.txt", "--release-signal", "core_pd", "--signal", "vtune",
+                         "--average", str(1 / F0), "--name", "vtune_step_mv"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert list(result) == ["vtune_step_mv"]
+    assert result["vtune_step_mv"] == pytest.approx(12 * np.exp(-0.5 / F0 / 3e-9), rel=3e-2)
+
+
+def test_step_command_fails_on_bad_input(tmp_path, capsys):
+    time, tune = tune_disturbance(8e-3)
+    core_pd = np.where(time < RELEASE, 1.2, 0.0)
+    save(tmp_path / "wake.txt", {"time": time, "v(vtune)": tune, "v(core_pd)": core_pd})
+    arguments = ["--release-signal", "core_pd", "--signal", "vtune"]
+    assert measure.main(["step", str(tmp_path / "wake.txt"), "--signal", "vtune"]) != 0
+    assert measure.main(["step", str(tmp_path / "wake.txt"), "--release-signal", "core_pd",
+                         "--signal", "vtun"]) != 0
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["step", str(tmp_path / "garbled.txt")] + arguments) != 0
+    assert measure.main(["step", str(tmp_path / "absent.txt")] + arguments) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.count("model.measure step") == 4
