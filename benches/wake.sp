@@ -1,4 +1,4 @@
-hinco wake: release by the sequencer at 100 mhz, wait = 4, run to 70 ns after release
+hinco wake: release by the sequencer at 100 mhz, wait = 4, run to 62 ns after release
 .include $ROOT/cells/hinco_top.sp
 .include $ROOT/cells/hinco_analog.sp
 .include $ROOT/cells/hinco_seq_cosim.sp
@@ -50,7 +50,7 @@ save xdut.xana.tank_p xdut.xana.tank_n vdd xdut.xana.ct
 + xdut.xana.xbuf.gate_n xdut.xana.xbuf.vbuf xdut.xana.xbuf.amp_p xdut.xana.xbuf.vdrive
 + xdut.xana.xbuf.amp_n xdut.xana.xbuf.hold xdut.buf_pd xdut.xana.xbuf.awake
 + xdut.buf_en
-tran 5p 100n 20n
+tran 5p 90n 20n
 wrdata wake.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(vdd) v(xdut.xana.ct)
 + v(xdut.core_pd) v(xdut.xana.xcore.xbank.xu0.side_p) v(xdut.xana.xcore.xbank.gate0) v(xdut.xana.xcore.xbank.xu0.side_n)
 + v(xdut.xana.xcore.xbank.bias0) v(xdut.xana.xcore.xbank.xu2a.side_p) v(xdut.xana.xcore.xbank.gate2) v(xdut.xana.xcore.xbank.xu2a.side_n)
