@@ -5,7 +5,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 SEQ := build/seq
 
-.PHONY: all seq test typical clean
+.PHONY: all seq test typical mode-sweep clean
 
 all: seq
 
@@ -39,6 +39,10 @@ test: all
 # the whole macro at typical, from power-down to ready
 typical: all
 	signoff sim signoff/hinco.toml system --corner typical --samples 0
+
+# k swept around the shipped coupling, outside CI, into the design notes
+mode-sweep:
+	python3 doc/make_mode_sweep.py
 
 clean:
 	rm -rf build
