@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading the requirements, the locked limits, the plan
 and the kit's model files and working concrete cases by hand. Nothing was simulated in that review. A second
-reading of the plan and the specification added cases S-1 and S-2. Each finding is kept here with the fix and the
-test or run that covers it in this release. A run is named by its bench and corner in the configuration
+reading of the plan and the specification added cases S-1 and S-2. The first transistor-level circuit was then
+read at review as a designer reads it (every cell's netlist, the benches and their measurement code, the phase-noise
+bias points and ISF tables, a wake waveform and a per-device noise summary), which gave R-1 to R-6. Each finding is
+kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
 .. list-table::
@@ -34,7 +36,7 @@ test or run that covers it in this release. A run is named by its bench and corn
    * - DR-3
      - serious
      - A voltage-limited pair on an 830 Ohm tank draws 8 to 14 mW, so the 9 mW row fails.
-     - The differential inductance was raised to 5 nH (R_p near 1.9 kOhm for Q = 12) and the bank shrunk to
+     - The differential inductance was raised to 4.7 nH (R_p near 1.8 kOhm for Q = 12) and the bank shrunk to
        match, which lowers the power for a given swing. The pair is sized for start-up at slow_cold.
      - ``system`` bench, row ``active_power`` at typical
    * - DR-4
@@ -47,7 +49,7 @@ test or run that covers it in this release. A run is named by its bench and corn
      - serious
      - A divider sized for 1.5 Vpp per side puts up to 1.9 Vpp on the buffer's lv gates at fast_hot.
      - A coupling and a larger shunt cmim per side divide the tank swing to about 1.1 Vpp.
-     - ``wake`` bench, row ``buffer_lv_stress`` (largest lv |V_gs| and |V_sg| below 1.5 V)
+     - ``wake`` bench, row ``buffer_lv_stress`` (largest lv V_gs and V_sg magnitudes below 1.5 V)
    * - DR-6
      - serious
      - A release 2 to 3 reference edges after en leaves a short wake run too short to judge, and a core that never
@@ -110,3 +112,54 @@ test or run that covers it in this release. A run is named by its bench and corn
        fast_hot in a core run), because the common-mode tank at 2 f0 is heavily loaded by the pair and develops
        little second harmonic. The budgets were redone from simulated drains, and the lv gates are checked.
      - ``wake`` rows ``stress`` and ``buffer_lv_stress``, ``system`` row ``active_power``
+   * - R-1
+     - serious
+     - The common-mode resonance was set in small signal (ratio 2.00 against the differential resonance at the awake
+       operating point), which lies 3% above the oscillation, so it sat 3% above twice the oscillating frequency.
+       In the oscillating circuit the common mode held only 0.05 V at 2 f0 against 0.98 V per side at f0.
+     - k is set against twice the frequency of the oscillating circuit (0.229, ratio 1.000 at typical, code 4, tune
+       0.6 V). A k sweep from ratio 0.8 to 1.2 moved the phase-noise estimate by 0.4 dB with no optimum near 1.0,
+       and the common-mode amplitude at 2 f0 stayed between 0.04 and 0.06 V, because the pair conducts as a diode
+       in the common mode and loads its tank (loaded Q 1.1). A longer pair and a wider header were simulated as
+       changes that could restore it, and neither did. The wider header (120 um) was kept for start-up gain.
+     - ``tank`` bench, row ``tank_mode_ratio`` (``w_cm_over_2f0``, 1.00 +- 0.05 at typical) and the stretch row of the
+       small-signal ratio; ``make mode-sweep`` (tables and plot in the design notes); row ``startup_loop_gain``
+       (at least 2 at code 7, every corner)
+   * - R-2
+     - serious
+     - The noise runs held the centre tap with an ideal source and weighted only the differential ISF and current,
+       so the header's noise and flicker reaching the phase through the common mode were not counted.
+     - The centre tap keeps its bias through a noiseless 1 MH inductor. A common-mode ISF from equal charge into
+       both tank nodes, and the noise of i_p, i_n, their difference and their sum at every bias point, give
+       differential, common-mode and cross terms for white and flicker noise. The tune pin's source is kept out
+       of the row and printed apart. The worst point reads -112.9, -112.9 and -113.4 dBc/Hz at typical, slow_cold
+       and fast_hot, and the header's flicker makes about 0.8 of the common-mode noise at 1 MHz.
+     - ``pnoise`` bench, row ``phase_noise`` on the total; ``tests/test_phase_noise.py`` and
+       ``tests/test_pnoise_bench.py`` (known answers for the combination and the flicker split, the coil alone at
+       -125.0 dBc/Hz, the share grouping, garbled inputs)
+   * - R-3
+     - minor
+     - The pair makes about 80% of the tank's noise, so the estimate sits near 10 dB above the coil alone.
+     - The ``pnoise`` bench prints ``noise_factor_db`` (the estimate over the coil alone, 11.9 to 12.1 dB at the worst
+       point of each corner) and each block's share at the zero-crossing bias point. The pair is the largest
+       contributor at every corner.
+     - ``pnoise`` bench figures, stated in the README
+   * - R-4
+     - minor
+     - 21.6 pF of tune-pin decoupling (about 14,400 um2) against a need of a few pF.
+     - 8.1 pF (6 cmim of 30 x 30 um, 5,400 um2), sized for a frequency error from the vtune step of at most 0.1% of
+       f (a fifth of the 0.5% window) with cmim at 0.9x.
+     - ``wake`` bench figure ``vtune_step_mv``, with the tuning slope (design notes)
+   * - R-5
+     - minor
+     - Pushing of -764 MHz/V at typical and -1468 MHz/V at slow_cold, because the varactor sees V_ct - vtune and the
+       centre tap follows the supply.
+     - Reported row only. The design notes give the cause and the supply rejection a regulated centre tap would
+       need for 100 MHz/V.
+     - ``pushing`` bench (``kpush_mhz_per_v`` and ``ct_per_vdd``)
+   * - R-6
+     - minor
+     - CI took 25 to 35 minutes before any extraction, and the common-mode ISF runs add to it.
+     - Runs were shortened, never rows: the wake runs end 62 ns after release, and the pnoise settle run is 6 ns.
+       The README records runs and CPU time of each bench and the whole CI time.
+     - The README's bench table and the CI run
