@@ -5,9 +5,9 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 SEQ := build/seq
 
-.PHONY: all seq test typical mode-sweep clean
+.PHONY: all seq layout test typical mode-sweep clean
 
-all: seq
+all: seq layout
 
 seq: $(SEQ)/hinco_seq.vvp $(SEQ)/hinco_seq_gates.v $(SEQ)/hinco_seq_gates.sp
 
@@ -25,6 +25,12 @@ $(SEQ)/hinco_seq_gates.v: flow/hinco_seq_synth.tcl rtl/hinco_seq.sv
 
 $(SEQ)/hinco_seq_gates.sp: flow/gates_to_spice.py $(SEQ)/hinco_seq_gates.v
 	python3 flow/gates_to_spice.py $(SEQ)/hinco_seq_gates.v $@
+
+# the core's GDS from the kit's PCells
+layout: build/layout/hinco_core.gds
+
+build/layout/hinco_core.gds: layout/hinco_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hinco_core.py -rd out=$@
 
 # tests: pytest, then every sign-off configuration whole, then the open items
 test: all

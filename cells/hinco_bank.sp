@@ -10,10 +10,6 @@ xsw side_p gate side_n vss sg13_hv_nmos w=44u l=0.45u ng=8
 * 80 kohm keeps the bias path's loss near 4% of the tank's
 xra side_p bias vss rppd w=0.5u l=150u
 xrb side_n bias vss rppd w=0.5u l=150u
-
-* switch junction and wiring at the floating nodes
-xwp side_p vss cparasitic c=1.5f
-xwn side_n vss cparasitic c=1.5f
 .ends hinco_bank_unit
 
 .subckt hinco_bank tank_p tank_n code0 code1 code2 vdd vss

@@ -2,9 +2,4 @@
 xpair tank_p tank_n vss hinco_pair
 xbank tank_p tank_n code0 code1 code2 vdd vss hinco_bank
 xvar tank_p tank_n vtune vss hinco_varactor
-
-* tank wiring across the pair, bank and varactors
-xwp tank_p vss cparasitic c=10f
-xwn tank_n vss cparasitic c=10f
-xwd tank_p tank_n cparasitic c=2f
 .ends hinco_core
