@@ -212,7 +212,7 @@ def varactors():
 
 
 # bank unit: cmim on each side, the hv switch between, rppd from each side node to the bias line
-def bank_row(y0, code):
+def bank_row(y0, code, name=None):
     strips, gates, finger = nmos(PLAIN, -3.47, y0, 44, 8)
     top_y = y0 + finger
     gate_y = gate_bar(PLAIN, gates, top_y, gates[0] - 0.13, gates[-1] + 0.13)
@@ -232,6 +232,9 @@ def bank_row(y0, code):
     PLAIN.rect("Metal3", -5.35, y_cap - 0.3, -4.65, upper + 0.25)
     PLAIN.rect("Metal3", strips[0] - 0.2, lower - 0.25, 5.35, lower + 0.25)
     PLAIN.rect("Metal3", 4.65, lower - 0.25, 5.35, y_cap + 0.3)
+    if name:
+        for net, y in (("side_p", upper), ("side_n", lower)):
+            top.shapes(layout.layer(30, 25)).insert(pya.DText(f"xbank/{name}/{net}", 0.0, y))
 
     for frame in (PLAIN, MIRROR):
         frame.place(pcell("cmim", w="4.9u", l="4.9u"), -XC - 2.45, y_cap - 2.45)
@@ -343,8 +346,9 @@ for frame in (PLAIN, MIRROR):
     bottom = Y_BANK - 6 * ROW - 0.5
     frame.place(pcell("ptap1", w="0.5u", l=f"{Y_BANK + 6.0 - bottom:.2f}u"), 4.05, bottom)
     frame.rect("Metal1", 4.05, Y_CELLS, 4.55, Y_BANK + 6.0)
+# the units that the benches probe keep their schematic names, since copies of one code can't be told apart
 for row, code in enumerate(ROW_CODES):
-    gate_y, bias_y = bank_row(Y_BANK - row * ROW, code)
+    gate_y, bias_y = bank_row(Y_BANK - row * ROW, code, {0: "xu2a", 3: "xu0"}.get(row))
     if row == 0:
         top_gate, top_bias = gate_y, bias_y
 drivers()

@@ -210,11 +210,40 @@ def instance_path(device):
     return rest if len(head) == 1 and rest.startswith("x") else device
 
 
-def device_shares(devices, total, tolerance=1e-3):
+def core_blocks(netlist, core="hinco_core", path="xdut.xcore"):
+    """Block of each device of a flat (extracted) core, from its connections: {instance path: group}.
+
+    A transistor gated from a tank node is the pair's, or a varactor's when its channel ends are on vtune.
+    Everything else in the core (switches, capacitors, resistors, drivers) is the bank's. A core that still
+    holds its blocks as subcircuits gives an empty map, and the instance prefixes apply.
+    """
+    body, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", core]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "xX":
+            body.append(words)
+    if any(words[-1] in ("hinco_pair", "hinco_bank", "hinco_varactor") for words in body):
+        return {}
+    blocks = {}
+    for words in body:
+        nets = [word for word in words[1:] if "=" not in word]
+        group = "bank"
+        if nets[-1].startswith("sg13_hv_nmos") and nets[1] in ("tank_p", "tank_n"):
+            group = "varactors" if nets[0] == nets[2] == "vtune" else "pair"
+        blocks[f"{path}.{words[0].lower()}"] = group
+    return blocks
+
+
+def device_shares(devices, total, tolerance=1e-3, blocks=None):
     """Fraction of the output noise power from each group of instances, the rest included.
 
     The entries are amplitudes, so they are squared before they are added,
-    and their squares must add up to the total amplitude squared.
+    and their squares must add up to the total amplitude squared. blocks maps the
+    devices of a flat core to their groups (core_blocks).
     """
     if not devices:
         raise ValueError("no device noise entries")
@@ -227,7 +256,10 @@ def device_shares(devices, total, tolerance=1e-3):
     shares["rest"] = 0.0
     for device, value in power.items():
         path = instance_path(device)
-        group = next((name for name, prefix in GROUPS if path == prefix or path.startswith(prefix + ".")), "rest")
+        group = next((group for prefix, group in (blocks or {}).items()
+                      if path == prefix or path.startswith(prefix + ".")), None)
+        group = group or next((name for name, prefix in GROUPS
+                               if path == prefix or path.startswith(prefix + ".")), "rest")
         shares[group] += value / total ** 2
     return shares
 
@@ -423,7 +455,7 @@ def _noise_lists(folder, frequency):
     return at_offset, at_carrier
 
 
-def _shares(folder, current, row, prefix):
+def _shares(folder, current, row, prefix, blocks):
     axis, columns = read_noise_raw(folder / f"devices_{current}.raw")
     if axis.size != 2 or "onoise_spectrum" not in columns:
         raise BenchError(f"devices_{current}.raw does not hold the two frequencies and the total")
@@ -431,7 +463,7 @@ def _shares(folder, current, row, prefix):
     quiet = [device for device in devices if instance_path(device) == "rtune" and devices[device] != 0]
     if quiet:
         raise BenchError(f"rtune is set noisy=0 but adds noise in devices_{current}.raw")
-    shares = device_shares(devices, float(columns["onoise_spectrum"][row]))
+    shares = device_shares(devices, float(columns["onoise_spectrum"][row]), blocks=blocks)
     return {f"{prefix}{name}": value for name, value in shares.items()}
 
 
@@ -483,8 +515,9 @@ def run():
     capacitance = 1 / ((TWO_PI * frequency) ** 2 * inductance)
     charge_max = capacitance * peak
     at_offset, at_carrier = _noise_lists(folder, frequency)
-    shares = _shares(folder, "dd", 1, "share_")
-    shares.update(_shares(folder, "cc", 0, "share_cm_"))
+    blocks = core_blocks(netlist)
+    shares = _shares(folder, "dd", 1, "share_", blocks)
+    shares.update(_shares(folder, "cc", 0, "share_cm_", blocks))
     tune_axis, tune_columns = read_noise_raw(folder / "devices_tune.raw")
     tune_devices = {instance_path(name): value for name, value in device_noise(tune_columns, 0).items()}
     if not (np.isclose(tune_axis[0], OFFSET) and tune_devices.get("rtune", 0) > 0):

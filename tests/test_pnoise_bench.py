@@ -271,3 +271,20 @@ def test_missing_setting_fails(monkeypatch, capsys):
     assert pnoise_bench.main() != 0
     captured = capsys.readouterr()
     assert captured.out == "" and "SIGNOFF_DIR" in captured.err
+
+
+def test_flat_core_devices_fall_into_their_blocks():
+    blocks = pnoise_bench.core_blocks(CASE.parent / "core_flat.sp")
+    assert blocks == {"xdut.xcore.x0": "bank", "xdut.xcore.x1": "bank", "xdut.xcore.x2": "pair",
+                      "xdut.xcore.x3": "pair", "xdut.xcore.x4": "varactors", "xdut.xcore.x5": "bank",
+                      "xdut.xcore.x6": "bank"}
+    devices = {"n.xdut.xcore.x2.nsg13_hv_nmos": 3.0, "n.xdut.xcore.x5.nsg13_hv_nmos": 4.0}
+    shares = pnoise_bench.device_shares(devices, 5.0, blocks=blocks)
+    assert shares["pair"] == pytest.approx(0.36) and shares["bank"] == pytest.approx(0.64)
+    assert shares["rest"] == 0.0
+
+
+def test_core_with_blocks_gives_no_map(tmp_path):
+    netlist = tmp_path / "core.sp"
+    netlist.write_text(".subckt hinco_core tank_p tank_n vss\nxpair tank_p tank_n vss hinco_pair\n.ends\n")
+    assert pnoise_bench.core_blocks(netlist) == {}
