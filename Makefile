@@ -5,7 +5,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 SEQ := build/seq
 
-.PHONY: all seq layout test typical mode-sweep clean
+.PHONY: all seq layout layout-plot test typical mode-sweep clean
 
 all: seq layout
 
@@ -31,6 +31,11 @@ layout: build/layout/hinco_core.gds
 
 build/layout/hinco_core.gds: layout/hinco_core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hinco_core.py -rd out=$@
+
+# the drawn core's picture in the design notes
+layout-plot: build/layout/hinco_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py \
+		-rd gds=build/layout/hinco_core.gds -rd out=doc/hinco_core_layout.png
 
 # tests: pytest, then every sign-off configuration whole, then the open items
 test: all

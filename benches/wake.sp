@@ -44,17 +44,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.xana.tank_p xdut.xana.tank_n vdd xdut.xana.ct
-+ xdut.core_pd xdut.xana.xcore.xbank.xu0.side_p xdut.xana.xcore.xbank.gate0 xdut.xana.xcore.xbank.xu0.side_n
-+ xdut.xana.xcore.xbank.bias0 xdut.xana.xcore.xbank.xu2a.side_p xdut.xana.xcore.xbank.gate2 xdut.xana.xcore.xbank.xu2a.side_n
-+ xdut.xana.xcore.xbank.bias2 vtune xdut.xana.xkick.pulse xdut.xana.xbuf.gate_p
++ xdut.core_pd xdut.xana.xcore.xbank_xu0_side_p xdut.xana.xcore.xbank_gate0 xdut.xana.xcore.xbank_xu0_side_n
++ xdut.xana.xcore.xbank_bias0 xdut.xana.xcore.xbank_xu2a_side_p xdut.xana.xcore.xbank_gate2 xdut.xana.xcore.xbank_xu2a_side_n
++ xdut.xana.xcore.xbank_bias2 vtune xdut.xana.xkick.pulse xdut.xana.xbuf.gate_p
 + xdut.xana.xbuf.gate_n xdut.xana.xbuf.vbuf xdut.xana.xbuf.amp_p xdut.xana.xbuf.vdrive
 + xdut.xana.xbuf.amp_n xdut.xana.xbuf.hold xdut.buf_pd xdut.xana.xbuf.awake
 + xdut.buf_en
 tran 5p 90n 20n
 wrdata wake.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(vdd) v(xdut.xana.ct)
-+ v(xdut.core_pd) v(xdut.xana.xcore.xbank.xu0.side_p) v(xdut.xana.xcore.xbank.gate0) v(xdut.xana.xcore.xbank.xu0.side_n)
-+ v(xdut.xana.xcore.xbank.bias0) v(xdut.xana.xcore.xbank.xu2a.side_p) v(xdut.xana.xcore.xbank.gate2) v(xdut.xana.xcore.xbank.xu2a.side_n)
-+ v(xdut.xana.xcore.xbank.bias2) v(vtune) v(xdut.xana.xkick.pulse) v(xdut.xana.xbuf.gate_p)
++ v(xdut.core_pd) v(xdut.xana.xcore.xbank_xu0_side_p) v(xdut.xana.xcore.xbank_gate0) v(xdut.xana.xcore.xbank_xu0_side_n)
++ v(xdut.xana.xcore.xbank_bias0) v(xdut.xana.xcore.xbank_xu2a_side_p) v(xdut.xana.xcore.xbank_gate2) v(xdut.xana.xcore.xbank_xu2a_side_n)
++ v(xdut.xana.xcore.xbank_bias2) v(vtune) v(xdut.xana.xkick.pulse) v(xdut.xana.xbuf.gate_p)
 + v(xdut.xana.xbuf.gate_n) v(xdut.xana.xbuf.vbuf) v(xdut.xana.xbuf.amp_p) v(xdut.xana.xbuf.vdrive)
 + v(xdut.xana.xbuf.amp_n) v(xdut.xana.xbuf.hold) v(xdut.buf_pd) v(xdut.xana.xbuf.awake)
 + v(xdut.buf_en)

@@ -1,7 +1,9 @@
 #!/bin/sh
 set -e
 top=xdut.xana
-bank=$top.xcore.xbank
+
+# the core is simulated as its flat extraction, where the bank's nets are named xbank_gate0, xbank_xu0_side_p
+bank=$top.xcore.xbank_
 buf=$top.xbuf
 
 # every terminal pair of the tank devices: pair, header, bank units 0 and 2a, varactors, kick, buffer coupling
@@ -9,10 +11,11 @@ tank="$top.tank_p:0 $top.tank_n:0 $top.tank_p:$top.tank_n vdd:$top.ct $top.ct:xd
 for unit in xu0:0 xu2a:2; do
     name=${unit%:*}
     bit=${unit#*:}
-    side_p=$bank.$name.side_p
-    side_n=$bank.$name.side_n
-    tank="$tank $side_p:$bank.gate$bit $side_n:$bank.gate$bit $side_p:$side_n $side_p:0 $side_n:0 $bank.gate$bit:0"
-    tank="$tank $top.tank_p:$side_p $top.tank_n:$side_n $side_p:$bank.bias$bit"
+    side_p=${bank}${name}_side_p
+    side_n=${bank}${name}_side_n
+    gate=${bank}gate$bit
+    tank="$tank $side_p:$gate $side_n:$gate $side_p:$side_n $side_p:0 $side_n:0 $gate:0"
+    tank="$tank $top.tank_p:$side_p $top.tank_n:$side_n $side_p:${bank}bias$bit"
 done
 tank="$tank $top.tank_p:vtune $top.tank_n:vtune vtune:0 $top.tank_n:$top.xkick.pulse $top.xkick.pulse:0"
 tank="$tank $top.tank_p:$buf.gate_p $top.tank_n:$buf.gate_n"

@@ -1,9 +1,9 @@
 .subckt hinco_coils tank_p tank_n ct
-* l_dm = 2 l (1 + k) between the drains, r_p(dm) = q w0 l_dm near 1.8 kohm at 5 ghz
+* l_dm = 2 l (1 + k) between the drains, r_p(dm) = q w0 l_dm near 1.7 kohm at 5 ghz
 * k puts the common-mode resonance at twice the oscillation at code 4, tune 0.6 v (tank bench, typical)
 * the small-signal w_dm at the awake operating point sits about 3% above the oscillation
-.param kc=0.229
-.param ldm=4.7n
+.param kc=0.299
+.param ldm=4.5n
 .param lhalf={ldm/(2*(1+kc))}
 .param w0={2*3.14159265*5e9}
 
