@@ -5,7 +5,10 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 SEQ := build/seq
 
-.PHONY: all seq layout layout-plot test typical mode-sweep clean
+# ngspice runs at once in the generators outside CI
+JOBS ?= 3
+
+.PHONY: all seq layout layout-plot test typical mode-sweep crossings overlap-mismatch clean
 
 all: seq layout
 
@@ -54,6 +57,14 @@ typical: all
 # k swept around the shipped coupling, outside CI, into the design notes
 mode-sweep:
 	python3 doc/make_mode_sweep.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.md
+crossings: all
+	python3 doc/make_crossings.py --jobs $(JOBS)
+
+# least code overlap over 32 mismatch samples at slow_cold, outside CI, into the design notes
+overlap-mismatch: all
+	python3 doc/make_overlap_mismatch.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -4,6 +4,10 @@ hinco pdown: whole macro held in power-down, gate-level sequencer at transistor 
 .include $ROOT/build/seq/hinco_seq_gates.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 
+* 1 tohm across every net, because at ss and -40 c many power-down nets are held only by leakage far below gmin
+* and the operating point does not converge (1e13 still fails); it adds about 1 na to i_pd_ua
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 vpin vpin 0 {vdd}

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reading the requiremen
 and the kit's model files and working concrete cases by hand. Nothing was simulated in that review. A second
 reading of the plan and the specification added cases S-1 and S-2. The first transistor-level circuit was then
 read at review as a designer reads it (every cell's netlist, the benches and their measurement code, the phase-noise
-bias points and ISF tables, a wake waveform and a per-device noise summary), which gave R-1 to R-6. Each finding is
+bias points and ISF tables, a wake waveform and a per-device noise summary), which gave R-1 to R-6. The drawn core was
+read the same way (the layout script, the DRC and LVS reports, Magic's extracted netlist and its capacitance to
+each net, and the benches' runs on the extraction), which gave R-7 to R-11. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -163,3 +165,40 @@ kept here with the fix and the test or run that covers it in this release. A run
      - Runs were shortened, never rows: the wake runs end 62 ns after release, and the pnoise settle run is 6 ns.
        The README records runs and CPU time of each bench and the whole CI time.
      - The README's bench table and the CI run
+   * - R-7
+     - serious
+     - The extracted core oscillated 1.9% below its schematic with estimated loads (4802 MHz at typical, code 4,
+       tune 0.6 V), 2 MHz above the lower edge of ``function_typical``, and its common-mode resonance fell to 0.927
+       of twice the oscillation.
+     - L_dm from 4.7 to 4.5 nH and k from 0.229 to 0.299, set on the extracted core.
+     - ``tank`` bench, row ``tank_mode_ratio``; ``system`` bench, row ``function_typical``; ``tuning`` rows
+   * - R-8
+     - serious
+     - The first drawing ran side_p's and side_n's metal2 along every switch strip, 6.4 fF across each off switch,
+       which raises the bank's off-state capacitance at code 0 and costs the band's upper edge.
+     - Risers leave from the strips' ends only (2.5 fF). The core alone is held to 169 fF across its pins at
+       code 0, the value that would put the band's upper edge at fast_hot at 5200 MHz.
+     - ``core`` bench of ``signoff/hinco_core.toml``, row ``core_fixed_capacitance``; ``tuning`` row ``band_high``
+   * - R-9
+     - minor
+     - Magic extracts every finger as its own device, and the extracted pair gives about 10% more negative
+       conductance than the schematic's multi-finger device (-2.54 against -2.31 mS at code 0, typical), so the
+       loop gain and swing on the extraction are higher than on the schematic.
+     - The rows are judged on the extraction, as the specification asks, and the stress row covers the larger
+       swing. The tank bench's probe pair is the schematic's, so its loop gain on the extraction counts the
+       extracted pair's extra conductance as less loss in the rest of the tank, which reads high. The design notes
+       give the schematic core's loop gain beside it as the lower figure.
+     - ``core`` bench figure ``g_dm_code0_ms``; ``wake`` row ``stress``; ``tank`` row ``startup_loop_gain``
+   * - R-10
+     - minor
+     - Probes by schematic hierarchy (``xcore.xbank.xu0.side_p``) do not exist in the flat extraction, and units
+       of one code can't be told apart in the match, so their inner nets lose their names.
+     - The wake bench probes the extracted names (``xcore.xbank_xu0_side_p``) and the layout labels the two probed
+       units. The tank bench's probe pair and the ledger take the blocks' schematics, listed as cells of their own.
+     - ``wake`` bench (a missing vector voids the run); ``ledger`` and ``tank`` benches
+   * - R-11
+     - minor
+     - A planted slip in the layout must be caught: a unit drawn on the wrong code's lines.
+     - ``tests/faults/bank_unit_wrong_code.patch`` moves the one-LSB unit to the code1 lines in a copy of the layout
+       script.
+     - ``signoff/hinco_core.toml`` fault entry, caught by ``lvs``

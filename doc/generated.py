@@ -6,28 +6,48 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 NOTES = ROOT / "doc/design_notes.md"
+CONFIG = "signoff/hinco.toml"
 SUMMARY = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e+]+)*): (.*)$")
 
 
-def sim(bench, corner, *options):
+def command(bench, corner, *options, config=CONFIG):
+    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", *options]
+
+
+def summaries(bench, corner, output):
+    """The bench's summary lines in signoff sim output, in order, as (point, text after the colon)."""
+    found = []
+    for line in output.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match and match.group(1) == bench and match.group(2) == corner:
+            found.append((match.group(3).strip(), match.group(4)))
+    return found
+
+
+def figures(text):
+    """Figures of one summary line, or None where signoff printed something else in their place."""
+    items = text.split(", ")
+    if not all("=" in item for item in items):
+        return None
+    return {name: float(value) for name, value in (item.split("=", 1) for item in items)}
+
+
+def sim(bench, corner, *options, config=CONFIG):
     """Figures of a signoff sim run, by the point of each run ('' for a plain corner run).
 
     A row that fails makes signoff sim exit non-zero, which a sweep expects, so only a run that printed no
     figures, or printed a failure in their place, stops the generator.
     """
-    command = ["signoff", "sim", "signoff/hinco.toml", bench, "--corner", corner, "--samples", "0", *options]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    run = command(bench, corner, *options, config=config)
+    done = subprocess.run(run, cwd=ROOT, capture_output=True, text=True)
     found = {}
-    for line in done.stdout.splitlines():
-        match = SUMMARY.match(line.strip())
-        if match and match.group(1) == bench and match.group(2) == corner:
-            items = match.group(4).split(", ")
-            if not all("=" in item for item in items):
-                sys.exit(f"{' '.join(command)}: {line.strip()}")
-            figures = dict(item.split("=", 1) for item in items)
-            found[match.group(3).strip()] = {name: float(value) for name, value in figures.items()}
+    for point, text in summaries(bench, corner, done.stdout):
+        values = figures(text)
+        if values is None:
+            sys.exit(f"{' '.join(run)}: {bench} {corner}{' ' + point if point else ''}: {text}")
+        found[point] = values
     if not found:
-        sys.exit(f"{' '.join(command)} failed:\n{done.stdout}\n{done.stderr}")
+        sys.exit(f"{' '.join(run)} failed:\n{done.stdout}\n{done.stderr}")
     return found
 
 

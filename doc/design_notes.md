@@ -2,9 +2,9 @@
 
 ## Tank
 
-The tank is a pair of coupled coils with a differential inductance L_dm = 2 L (1 + k) of 4.7 nH, so the
-differential parallel resistance is Q w0 L_dm, near 1.8 kOhm at 5 GHz for Q = 12. The inductance is about twice
-the 2.2 nH first planned. The larger inductance halves the power for a given swing, and the first circuit at
+The tank is a pair of coupled coils with a differential inductance L_dm = 2 L (1 + k) of 4.5 nH, so the
+differential parallel resistance is Q w0 L_dm, near 1.7 kOhm at 5 GHz for Q = 12. The inductance is about twice
+the 2.2 nH first planned (4.7 nH until the core was drawn, see Drawn core). The larger inductance halves the power for a given swing, and the first circuit at
 2.2 nH oscillated at 6.1 GHz at code 4 with a bank whose range was too wide for its fixed capacitance (see the
 design failures below).
 
@@ -23,8 +23,9 @@ k comes out well below the 0.6 of a tank whose capacitance is all single-ended. 
 
 k is set from the tank bench at typical, code 4 and tune 0.6 V. The bench fits the common-mode resonance in an
 impedance run of the awake macro and takes the oscillation frequency from a short transient of a kicked copy in the
-same deck, and k = 0.229 places the common-mode resonance at 1.000 times twice the oscillation (4894 MHz, tank
-bench, typical). The small-signal differential resonance at the awake operating point lies about 3% above the
+same deck. On the extracted core, k = 0.299 places the common-mode resonance at 1.000 times twice the oscillation
+(4916 MHz, tank bench, typical). On the schematic with estimated wire loads it was 0.229 (4894 MHz), and the rest
+of this section and the sweep below describe that circuit, before the core was drawn. The small-signal differential resonance at the awake operating point lies about 3% above the
 oscillation, so the small-signal ratio reads 1.93 at code 4. It moves from 1.73 at code 0 to 2.07 at code 7,
 because the bank adds differential capacitance faster than common-mode capacitance. The first circuit set k = 0.26
 from the small-signal ratio, which put the common-mode resonance 3% above twice the oscillation.
@@ -170,6 +171,18 @@ A regulated centre tap reaches 100 MHz/V at every corner if it follows the suppl
 supply rejection of about 23 dB at low frequency. The regulator's own noise would then set the common-mode part
 of the phase noise, which the header's flicker sets today.
 
+## Code overlap under mismatch
+
+The varactor is sized for a large-signal step of at least 1.3 bank LSBs, so the tuning ranges of adjacent codes
+overlap at every corner. On the extracted core the least overlap is 77 MHz at typical, 79 MHz at slow_cold and
+62 MHz at fast_hot (tuning bench, full run of this release), and the 8 mismatch samples of the code_overlap_mismatch
+row at typical move it by less than 1 MHz (76.2 to 77.4 MHz). The crossings are in doc/crossings.md. The tuning
+bench is also run at slow_cold with 32 mismatch samples of signoff's fixed seeds (`make overlap-mismatch`, outside
+CI), below.
+
+<!-- overlap mismatch begin -->
+<!-- overlap mismatch end -->
+
 ## Buffer divider
 
 Each buffer side has a 29 fF coupling cmim and a 6 fF shunt cmim ahead of the first inverter, whose own gate is
@@ -203,63 +216,114 @@ tuning slope at the same point (K_vco of the pnoise bench, a 0.1 V step), the fr
 The decoupling was sized for at most 0.1% of f, a fifth of the wake row's 0.5% window, with cmim at 0.9x (fast_hot).
 The 21.6 pF of the first circuit held the step near 4 mV, and its area was most of the core's.
 
-## Core devices for drawing
+## Drawn core
 
-The core's devices are settled for layout. Areas are estimated from the device dimensions with the kit's spacing,
-before drawing.
+The core (pair, bank with its drivers, varactors and the tune-pin decoupling) is drawn by `layout/hinco_core.py`
+from the kit's PCells (nmosHV, cmim, rppd, ptap1, via_stack) and two kit cells (sg13g2_buf_1, sg13g2_inv_1),
+and `make layout` writes it to `build/layout/hinco_core.gds`. It measures 95.4 x 170.9 um, 16,304 um2 (signoff's
+`hinco_core.area_um2`), of which the decoupling below the guard ring takes 5,840 um2. `signoff/hinco_core.toml`
+holds it to the kit's DRC deck, to an LVS match of Magic's extraction against `cells/hinco_core.sp` and to one row
+on the core alone, and `signoff/hinco.toml` simulates the capacitance extraction in every bench.
 
-| Block | Devices | Estimated area (um2) |
+![Drawn core](hinco_core_layout.png)
+
+The picture is made by `make layout-plot` (doc/make_layout_plot.py) from the GDS of this release.
+
+The floor plan runs from the tank pins at the top, through the pair and the varactors, to seven bank rows, the
+code drivers, and the decoupling. The layout follows these matching choices:
+
+- The pair is a common-centroid quad of 20 um halves (A B over B A), with a shorted one-finger dummy at each row
+  end. The lower row is the upper one mirrored, so each tank net has one bus next to its fingers and one far bus.
+  Both rows share one source bar with a substrate tie, joined to the ring by its own metal.
+- Each half takes its drains up from the fingers' top end through one wide riser, and its gate up through one riser
+  two strips away, so no metal2 of one tank net runs beside the other's over the fingers.
+- tank_p and tank_n are TopMetal2 spines of equal length on either side of the axis, 16.2 um apart. Each bank
+  capacitor's top plate reaches its spine through a TopVia2, the pair's buses through a via stack at each spine.
+- The bank's units are stacked in the order of codes 2, 1, 2, 0, 2, 1, 2, so the three weights share the middle
+  row's centroid. Each unit's two capacitors are mirrored about the axis and its switch sits on the axis.
+- A switch takes side_p up and side_n down from the strips' ends only. With metal2 along the whole strips, the
+  extraction gave 6.4 fF between the side nodes, across the switch's off-state capacitance, and now 2.5 fF.
+- The bias resistors are mirrored, each from its capacitor's outer plate edge to the code's bias line at the core's
+  edge. The varactors are mirrored about the axis with their gates on the spines' via stacks.
+- Substrate ties are a ring, the tie between the pair's rows, and a tie line beside each side of the switch column,
+  because the kit's LU.b rule wants a tie within 20 um of every n+ region in the p-well.
+- Two bank units keep their schematic names as labels (xu0 and xu2a), because the wake bench probes their side
+  nodes and copies of one code can't be told apart in the match.
+
+### Extracted capacitance
+
+Magic's capacitance extraction, against the estimated wire loads that the core's schematic carried before it was
+drawn (typical, from `signoff extract signoff/hinco_core.toml`):
+
+| Capacitance | Estimated | Extracted |
 |---|---|---|
-| Pair | 2 sg13_hv_nmos, 40 um / 0.45 um, 8 fingers, as a common-centroid quad with dummies | 400 |
-| Bank | 7 units, each 2 cmim of 4.9 x 4.9 um, 1 sg13_hv_nmos of 44 um / 0.45 um (8 fingers), 2 rppd of 0.5 x 150 um; 3 sg13g2_buf_1 and 3 sg13g2_inv_1 drivers | 3,250 |
-| Varactors | 2 sg13_hv_nmos, 42 um / 0.45 um, 14 fingers | 200 |
-| Tune-pin decoupling | 6 cmim of 30 x 30 um | 6,150 |
-| Wiring and spacing | about 20% | 2,000 |
-| Core | | 12,000 |
+| tank_p or tank_n to vss | 10 fF | 20.6 and 20.9 fF |
+| tank_p or tank_n to vtune | | 3.3 fF |
+| tank_p to tank_n | 2 fF | 6.4 fF |
+| Bank side node to vss (unit 0) | 1.5 fF | 1.8 and 2.6 fF |
+| Bank side_p to side_n (unit 0) | | 2.5 fF |
+| Core across the tank pins, code 0, tune 1.0 V (core bench) | 148 fF | 156.8 fF |
+
+Most of the tank nets' capacitance is fringe: the node's perimeters in Magic's extraction file, with the kit's
+fringe coefficients, give about 6 fF a side for the TopMetal2 spines and 5 fF for the capacitor plates on
+TopMetal1, which run the height of the bank. The core alone is held below 169 fF
+across its pins at code 0 (row `core_fixed_capacitance`), the capacitance at which the band's upper edge at
+fast_hot would reach 5200 MHz with the rest of the tank unchanged.
+
+The extracted core oscillated 1.9% lower than the schematic with its estimates (4802 against 4894 MHz at typical,
+code 4, tune 0.6 V, tank bench), close to the 4800 MHz edge of `function_typical`, and its common-mode resonance
+fell to 0.927 of twice the oscillation, since the wiring loads the common mode more than the difference. The
+coils were set again on the extracted core: L_dm from 4.7 to 4.5 nH, which moves the band up by 2%, and k from
+0.229 to 0.299. The extracted pair also gives more negative conductance than its schematic (-2.54 against
+-2.31 mS across the core's pins at code 0, core bench, typical), because each finger is extracted as its own
+device, so the loop gain and the swing rise.
 
 ## Capacitance ledger
 
 <!-- ledger begin -->
-This table is generated by doc/make_ledger.py from the ledger bench (capacitances in fF at 5 GHz, small signal at the awake operating point).
+This table is generated by doc/make_ledger.py from the ledger bench, which holds each block's schematic (capacitances in fF at 5 GHz, small signal at the awake operating point), and from the tank nets' capacitance in Magic's extraction of the drawn core.
 
-Centre tap at 1.144 V.
+Centre tap at 1.143 V.
 
 | typical | code 0 DM | code 0 CM | code 4 DM | code 4 CM | code 7 DM | code 7 CM |
 |---|---|---|---|---|---|---|
 | Pair | 74.5 | 82.8 | 74.5 | 82.8 | 74.5 | 82.8 |
-| Bank | 53.9 | 191.9 | 96.2 | 202.1 | 127.8 | 210.8 |
+| Bank | 52.1 | 183.4 | 95.4 | 194.3 | 127.8 | 203.5 |
 | Varactors (tune 0.6 V) | 16.9 | 67.7 | 16.9 | 67.7 | 16.9 | 67.7 |
 | Buffer | 8.5 | 34.0 | 8.5 | 34.0 | 8.5 | 34.0 |
 | Kick and its dummy | 2.4 | 9.8 | 2.4 | 9.8 | 2.4 | 9.8 |
-| Wiring (estimated) | 10.0 | 32.0 | 10.0 | 32.0 | 10.0 | 32.0 |
-| Total | 166.3 | 418.2 | 208.6 | 428.5 | 240.2 | 437.1 |
-| f0 from L_dm (GHz) | 5.69 |  | 5.08 |  | 4.74 |  |
+| Core wiring (extracted, typical) | 18.4 | 48.1 | 18.4 | 48.1 | 18.4 | 48.1 |
+| Routing to the coils (estimated) | 3.0 | 12.0 | 3.0 | 12.0 | 3.0 | 12.0 |
+| Total | 175.9 | 437.9 | 219.2 | 448.8 | 251.6 | 458.0 |
+| f0 from L_dm (GHz) | 5.66 |  | 5.07 |  | 4.73 |  |
 
 Centre tap at 1.045 V.
 
 | slow_cold | code 0 DM | code 0 CM | code 4 DM | code 4 CM | code 7 DM | code 7 CM |
 |---|---|---|---|---|---|---|
 | Pair | 69.7 | 84.2 | 69.7 | 84.2 | 69.7 | 84.2 |
-| Bank | 56.8 | 199.3 | 104.0 | 209.1 | 139.4 | 216.6 |
+| Bank | 54.7 | 189.4 | 103.1 | 199.8 | 139.4 | 207.8 |
 | Varactors (tune 0.6 V) | 16.5 | 66.0 | 16.5 | 66.0 | 16.5 | 66.0 |
 | Buffer | 7.8 | 31.3 | 7.8 | 31.3 | 7.8 | 31.3 |
 | Kick and its dummy | 2.5 | 10.0 | 2.5 | 10.0 | 2.5 | 10.0 |
-| Wiring (estimated) | 10.0 | 32.0 | 10.0 | 32.0 | 10.0 | 32.0 |
-| Total | 163.3 | 422.8 | 210.5 | 432.5 | 245.9 | 440.1 |
-| f0 from L_dm (GHz) | 5.74 |  | 5.06 |  | 4.68 |  |
+| Core wiring (extracted, typical) | 18.4 | 48.1 | 18.4 | 48.1 | 18.4 | 48.1 |
+| Routing to the coils (estimated) | 3.0 | 12.0 | 3.0 | 12.0 | 3.0 | 12.0 |
+| Total | 172.6 | 441.0 | 221.0 | 451.4 | 257.3 | 459.4 |
+| f0 from L_dm (GHz) | 5.71 |  | 5.05 |  | 4.68 |  |
 
 Centre tap at 1.252 V.
 
 | fast_hot | code 0 DM | code 0 CM | code 4 DM | code 4 CM | code 7 DM | code 7 CM |
 |---|---|---|---|---|---|---|
-| Pair | 78.8 | 81.9 | 78.8 | 81.9 | 78.8 | 81.9 |
-| Bank | 50.9 | 182.2 | 87.9 | 193.9 | 115.6 | 205.3 |
-| Varactors (tune 0.6 V) | 30.0 | 120.0 | 30.0 | 120.0 | 30.0 | 120.0 |
+| Pair | 78.7 | 81.9 | 78.7 | 81.9 | 78.7 | 81.9 |
+| Bank | 49.4 | 175.1 | 87.2 | 187.4 | 115.6 | 199.6 |
+| Varactors (tune 0.6 V) | 29.9 | 119.7 | 29.9 | 119.7 | 29.9 | 119.7 |
 | Buffer | 8.4 | 33.5 | 8.4 | 33.5 | 8.4 | 33.5 |
 | Kick and its dummy | 2.4 | 9.6 | 2.4 | 9.6 | 2.4 | 9.6 |
-| Wiring (estimated) | 10.0 | 32.0 | 10.0 | 32.0 | 10.0 | 32.0 |
-| Total | 180.5 | 459.1 | 217.4 | 470.8 | 245.2 | 482.3 |
-| f0 from L_dm (GHz) | 5.46 |  | 4.98 |  | 4.69 |  |
+| Core wiring (extracted, typical) | 18.4 | 48.1 | 18.4 | 48.1 | 18.4 | 48.1 |
+| Routing to the coils (estimated) | 3.0 | 12.0 | 3.0 | 12.0 | 3.0 | 12.0 |
+| Total | 190.3 | 479.9 | 228.1 | 492.3 | 256.5 | 504.4 |
+| f0 from L_dm (GHz) | 5.44 |  | 4.97 |  | 4.68 |  |
 <!-- ledger end -->
 
 ## Design failures
@@ -277,4 +341,11 @@ Centre tap at 1.252 V.
 | Common-mode resonance 3% above twice the oscillation | k was set against the small-signal differential resonance at the awake operating point, which lies 3% above the oscillation | The tank bench fits the common-mode resonance against twice the frequency of a kicked transient, k = 0.229 |
 | Loop gain 1.89 at slow_cold and code 7, below the pair's sizing target of 2 | The pair was sized against the coil's loss alone, and the bank's hv switches have little overdrive at slow_cold | Header from 60 to 120 um, loop gain 2.04 |
 | Core current read as a constant in the tank bench | A resistor's saved current in ngspice holds its operating-point value in a transient | The current is taken from the voltage across the coils' lead resistor |
+| Pair drawn at twice its width (LVS: W=80 against 40 um) | Each row of the quad held both halves of both devices (A B B A), so the two rows made four halves a device | One A B row, mirrored below as B A |
+| LVS refused the pair as fed through the substrate | The pair's source bar reached vss only through its substrate tie | A metal1 line from the bar to the guard ring |
+| LVS: bias resistors 1.3% long (151.9 against 150 um) | Each bend of a folded rppd adds length | PCell length 28.92 um for five segments, which extracts at 150 um |
+| DRC: thick-oxide spacing, metal2 and metal3 area, LU.b, pSD notch, TopVia spacing | Halves 1 um apart each with its own thick-oxide region; bare pads of single-via stacks; switches 40 um from a tie; ring corners 0.3 um apart; the varactors' via stacks 1.4 um from the pair's | One thick-oxide region a row; 0.4 um pads; tie lines beside the switch column; pSD across the corners; varactors 1.5 um lower with a TopMetal1 bridge |
+| 6.4 fF between a unit's side nodes in the extraction | Metal2 risers of side_p and side_n ran beside each other along every strip | Risers leave from the strips' ends only, 2.5 fF |
+| Oscillation 1.9% lower and mode ratio 0.927 on the extracted core | The extracted tank nets carry about 24 fF a side and 6 fF across, against 10 and 2 fF estimated | L_dm 4.5 nH and k = 0.299 |
+| Wake runs void on the extracted core ('no such vector') | The bench probed the bank's nets by their schematic hierarchy, which the flat extraction does not have | The bench probes xbank_xu0_side_p and the like, and the layout labels the two probed units |
 
