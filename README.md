@@ -46,10 +46,10 @@ are in its report.
 | wake, release to settled (worst of codes 0, 7 and tune 0.2, 1.0 V) | at most 40 ns (20 stretch) | 2.9 | 6.9 | 2.2 | wake |
 | stress, largest voltage across a tank device | at most 3.3 V (3.0 V design) | 2.51 | 2.21 | 2.83 | wake |
 | buffer_lv_stress, largest lv gate-source voltage | at most 1.5 V (project) | 1.30 | 1.27 | 1.40 | wake |
-| power_down_current | at most 5 uA at fast_hot | | | PDOWN_FH | pdown |
-| active_power, core plus buffer | at most 9 mW at typical | 4.66 (core 3.95) | 3.53 | SYS_P_FH | system |
-| function_typical, output frequency at code 4, tune 0.6 V | 4800 to 5200 MHz at typical | 4915 | 4986 | SYS_F_FH | system |
-| function, divider output against the tank | at most 0.5% | 0.000 | 0.000 | SYS_D_FH | system |
+| power_down_current | at most 5 uA at fast_hot | | | 1.00 | pdown |
+| active_power, core plus buffer | at most 9 mW at typical | 4.66 (core 3.95) | 3.53 | 6.02 | system |
+| function_typical, output frequency at code 4, tune 0.6 V | 4800 to 5200 MHz at typical | 4915 | 4986 | 4892 | system |
+| function, divider output against the tank | at most 0.5% | 0.000 | 0.000 | 0.000 | system |
 | phase_noise at 1 MHz (estimate, worst of four points) | at most -104 dBc/Hz (-110 stretch) | -113.9 | -114.0 | -114.4 | pnoise |
 | pushing at code 4, tune 0.6 V | reported | -572 MHz/V | -1222 MHz/V | -360 MHz/V | pushing |
 | buffer_startup, bias settled after release | at most 40 ns | 6.9 | 5.6 | 6.4 | bufstart |
@@ -65,6 +65,11 @@ The tank bench's loop gain takes the pair's admittance from a probe copy of the 
 on the extraction (design review R-9). The schematic core, whose pair is the weaker, gives 2.02 at slow_cold and
 code 7 (tank bench with `--schematic`). `signoff run signoff/hinco_core.toml` passes whole (DRC, LVS, extraction,
 its row and its planted fault) with a last line of SIGNOFF PASS.
+
+The clean-clone CI run of this release (`.ci/run` with an empty HOME) took 87 minutes on 8 cores (5238 s), with
+other runs sharing the machine at low priority, against a goal near 30 minutes: 44 wake runs and 11 tuning runs of
+the extracted core, device by device, set that time. Its last lines were SIGNOFF OPEN for `signoff/hinco.toml`
+(only the rows on the pending list fail) and SIGNOFF PASS for `signoff/hinco_core.toml`.
 
 The phase-noise estimate sits 12.0 to 12.3 dB above the figure of the coil's own loss alone at the worst point of
 each corner (`noise_factor_db` of the pnoise bench). The pair is the largest contributor, with 0.77 to 0.84 of the

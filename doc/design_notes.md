@@ -40,6 +40,9 @@ The tank bench reads both Qs as 12.0 from the coil model alone.
 
 ## Common-mode resonance in the oscillating circuit
 
+The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
+extracted core's figures are in the README.
+
 The oscillating circuit holds little common-mode voltage at 2 f0 wherever the common-mode resonance is placed. The
 sweep below moves the resonance from 0.8 to 1.2 times twice the oscillation by changing k at constant L_dm and Q
 (`make mode-sweep`). The 2 f0 amplitude of (tank_p + tank_n) / 2 stays between 0.04 and 0.06 V, against about 2 V
@@ -97,6 +100,9 @@ start-up gain with it, so it was dropped. The wider header is kept for its start
 
 ## Start-up and the header
 
+The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
+extracted core's figures are in the README.
+
 The pair is sized for a small-signal loop gain of 2 at slow_cold and code 7. The tank bench measures it at the
 awake operating point as the pair's negative conductance over the rest of the tank's loss at the differential
 resonance. The pair's admittance comes from a probe copy of `hinco_pair` that follows the tank nodes, and the rest
@@ -113,6 +119,9 @@ cost (1.3%).
 
 ## Centre tap, swing and power
 
+The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
+extracted core's figures are in the README.
+
 The header is an lv PMOS of 120 um, about 18 Ohm on, half the resistance of the first circuit's 60 um. The core
 draws 3.75 mA at typical (tank bench, current in the coils' centre-tap lead), so the centre tap sits near 1.1 V and
 follows the supply. The drains swing close to a sine about the centre tap, touching 0.1 V and peaking near 2 V_ct:
@@ -122,6 +131,9 @@ above), so the budgets are taken from the simulated drains rather than from a ha
 at typical, 4.50 mW in the core and 0.70 mW in the buffer and bank drivers (system bench, typical).
 
 ## Phase noise
+
+The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
+extracted core's figures are in the README.
 
 The estimate weights the noise of each tank current at 16 bias points along one settled cycle by a differential
 and a common-mode ISF, each from 16 charge injections. The centre tap is held at its bias by a noiseless 1 MH
@@ -157,6 +169,9 @@ differential and common-mode currents, and their weighted contributions partly c
 
 ## Pushing
 
+The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
+extracted core's figures are in the README.
+
 Pushing is large because the varactor sees V_ct - vtune and the centre tap follows the supply through the header.
 The pushing bench reads the frequency and the centre tap at vdd 50 mV either side of each corner's supply.
 
@@ -183,7 +198,32 @@ CI), below.
 <!-- overlap mismatch begin -->
 <!-- overlap mismatch end -->
 
+The 32-sample run has not completed on the extracted core (signoff/pending).
+
+## Crossings
+
+`make crossings` did not complete on the extracted core, because its runs were held at low priority beside the CI
+run and the tuning runs and the last wake point passed their time-outs, so doc/crossings.md is not written yet
+(signoff/pending). What did finish, each from `signoff sim doc/crossings.toml BENCH --corner CROSSING --samples 0`:
+
+| Crossing | band_low (MHz) | band_high (MHz) | Overlap (MHz) | Wake, worst of three points (ns) | Stress (V) | lv stress (V) |
+|---|---|---|---|---|---|---|
+| slow_cold_typical (ss, 1.08 V, -40 C) | | | | 5.48 | 2.22 | 1.29 |
+| fast_hot_low (ff, 1.08 V, 85 C, bcs) | | | | 3.51 (four points) | 2.20 | 1.16 |
+| slow_cold_fast_passives (ss, 1.08 V, -40 C, bcs) | 4809.5 | 5712.8 | 120.6 | 4.33 | 2.23 | 1.28 |
+| fast_hot_slow_passives (ff, 1.32 V, 85 C, wcs) | 4388.5 | 5267.6 | 37.0 | 2.48 | 2.81 | 1.41 |
+
+band_low misses its 4800 MHz limit by 9.5 MHz where slow transistors meet fast passives, and band_high keeps 67.6
+MHz where fast transistors meet slow passives. The two edges span 1.095 against the 1.083 that the limits need, so
+an L_dm of 4.57 nH (the band 0.7% lower) would hold both by about 26 and 29 MHz. The mend is listed in
+signoff/pending and waits for a rerun of every figure. On the schematic, before drawing, the same crossings gave
+4771 and 5309 MHz. The pdown bench failed its operating point at both ss crossings until the bench took
+`.option rshunt=1e12`.
+
 ## Buffer divider
+
+The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
+extracted core's figures are in the README.
 
 Each buffer side has a 29 fF coupling cmim and a 6 fF shunt cmim ahead of the first inverter, whose own gate is
 near 20 fF. The ratio therefore depends on the inverter's input capacitance, 0.5 at typical, which the plan meant
@@ -193,6 +233,9 @@ stage too small to drive the divider at slow_cold, where each tank side swings o
 gate-source voltage is 1.38 V at fast_hot (wake bench), under the 1.5 V design limit.
 
 ## Wake-up
+
+The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
+extracted core's figures are in the README.
 
 The kick pulse is held back by two kit delay gates until the centre tap is up. The centre tap reaches 90% of its
 final 1.14 V 0.23 ns after core_pd falls, and the pulse is above 0.6 V from 0.76 to 0.85 ns (wake bench, typical,
