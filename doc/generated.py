@@ -10,8 +10,8 @@ CONFIG = "signoff/hinco.toml"
 SUMMARY = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e+]+)*): (.*)$")
 
 
-def command(bench, corner, *options, config=CONFIG):
-    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", *options]
+def command(bench, corner, *options, config=CONFIG, samples=0):
+    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), *options]
 
 
 def summaries(bench, corner, output):

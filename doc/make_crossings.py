@@ -54,8 +54,7 @@ def run(corner, bench):
     with open(log, "w") as output, open(errors, "w") as error:
         process = subprocess.Popen(line, cwd=ROOT, stdout=output, stderr=error)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    result = read(corner, bench, log.read_text(), errors.read_text(), process.returncode)
+    result = read(corner, bench, log.read_text(), errors.read_text(), os.waitstatus_to_exitcode(status))
     result["cpu"] = usage.ru_utime + usage.ru_stime
     return result
 

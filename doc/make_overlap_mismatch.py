@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 
-from generated import CONFIG, ROOT, figures, summaries, write_section
+from generated import ROOT, command, figures, summaries, write_section
 
 BENCH = "tuning"
 CORNER = "slow_cold"
@@ -48,8 +48,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     arguments = parser.parse_args()
 
-    line = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", str(arguments.samples),
-            "-j", str(arguments.jobs), "--out", str(FOLDER.relative_to(ROOT))]
+    line = command(BENCH, CORNER, "-j", str(arguments.jobs), "--out", str(FOLDER.relative_to(ROOT)),
+                   samples=arguments.samples)
     (FOLDER / "spec/values.csv").unlink(missing_ok=True)
     try:
         done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
