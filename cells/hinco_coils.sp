@@ -3,7 +3,7 @@
 * k puts the common-mode resonance at twice the oscillation at code 4, tune 0.6 v (tank bench, typical)
 * the small-signal w_dm at the awake operating point sits about 3% above the oscillation
 .param kc=0.299
-.param ldm=4.5n
+.param ldm=4.57n
 .param lhalf={ldm/(2*(1+kc))}
 .param w0={2*3.14159265*5e9}
 

@@ -2,9 +2,9 @@
 
 ## Tank
 
-The tank is a pair of coupled coils with a differential inductance L_dm = 2 L (1 + k) of 4.5 nH, so the
+The tank is a pair of coupled coils with a differential inductance L_dm = 2 L (1 + k) of 4.57 nH, so the
 differential parallel resistance is Q w0 L_dm, near 1.7 kOhm at 5 GHz for Q = 12. The inductance is about twice
-the 2.2 nH first planned (4.7 nH until the core was drawn, see Drawn core). The larger inductance halves the power for a given swing, and the first circuit at
+the 2.2 nH first planned (4.7 nH until the core was drawn, then 4.5 nH until the crossings, see Drawn core and Crossings). The larger inductance halves the power for a given swing, and the first circuit at
 2.2 nH oscillated at 6.1 GHz at code 4 with a bank whose range was too wide for its fixed capacitance (see the
 design failures below).
 
@@ -309,9 +309,9 @@ drawn (typical, from `signoff extract signoff/hinco_core.toml`):
 
 Most of the tank nets' capacitance is fringe: the node's perimeters in Magic's extraction file, with the kit's
 fringe coefficients, give about 6 fF a side for the TopMetal2 spines and 5 fF for the capacitor plates on
-TopMetal1, which run the height of the bank. The core alone is held below 169 fF
+TopMetal1, which run the height of the bank. The core alone is held below 166 fF
 across its pins at code 0 (row `core_fixed_capacitance`), the capacitance at which the band's upper edge at
-fast_hot would reach 5200 MHz with the rest of the tank unchanged.
+fast_hot would reach 5200 MHz with the rest of the tank unchanged and L_dm at 4.57 nH (169 fF at 4.5 nH).
 
 The extracted core oscillated 1.9% lower than the schematic with its estimates (4802 against 4894 MHz at typical,
 code 4, tune 0.6 V, tank bench), close to the 4800 MHz edge of `function_typical`, and its common-mode resonance
@@ -338,7 +338,7 @@ Centre tap at 1.143 V.
 | Core wiring (extracted, typical) | 18.4 | 48.1 | 18.4 | 48.1 | 18.4 | 48.1 |
 | Routing to the coils (estimated) | 3.0 | 12.0 | 3.0 | 12.0 | 3.0 | 12.0 |
 | Total | 175.9 | 437.9 | 219.2 | 448.8 | 251.6 | 458.0 |
-| f0 from L_dm (GHz) | 5.66 |  | 5.07 |  | 4.73 |  |
+| f0 from L_dm (GHz) | 5.61 |  | 5.03 |  | 4.69 |  |
 
 Centre tap at 1.045 V.
 
@@ -352,7 +352,7 @@ Centre tap at 1.045 V.
 | Core wiring (extracted, typical) | 18.4 | 48.1 | 18.4 | 48.1 | 18.4 | 48.1 |
 | Routing to the coils (estimated) | 3.0 | 12.0 | 3.0 | 12.0 | 3.0 | 12.0 |
 | Total | 172.6 | 441.0 | 221.0 | 451.4 | 257.3 | 459.4 |
-| f0 from L_dm (GHz) | 5.71 |  | 5.05 |  | 4.68 |  |
+| f0 from L_dm (GHz) | 5.67 |  | 5.01 |  | 4.64 |  |
 
 Centre tap at 1.252 V.
 
@@ -360,13 +360,13 @@ Centre tap at 1.252 V.
 |---|---|---|---|---|---|---|
 | Pair | 78.7 | 81.9 | 78.7 | 81.9 | 78.7 | 81.9 |
 | Bank | 49.4 | 175.1 | 87.2 | 187.4 | 115.6 | 199.6 |
-| Varactors (tune 0.6 V) | 29.9 | 119.7 | 29.9 | 119.7 | 29.9 | 119.7 |
+| Varactors (tune 0.6 V) | 29.9 | 119.8 | 29.9 | 119.8 | 29.9 | 119.8 |
 | Buffer | 8.4 | 33.5 | 8.4 | 33.5 | 8.4 | 33.5 |
 | Kick and its dummy | 2.4 | 9.6 | 2.4 | 9.6 | 2.4 | 9.6 |
 | Core wiring (extracted, typical) | 18.4 | 48.1 | 18.4 | 48.1 | 18.4 | 48.1 |
 | Routing to the coils (estimated) | 3.0 | 12.0 | 3.0 | 12.0 | 3.0 | 12.0 |
-| Total | 190.3 | 479.9 | 228.1 | 492.3 | 256.5 | 504.4 |
-| f0 from L_dm (GHz) | 5.44 |  | 4.97 |  | 4.68 |  |
+| Total | 190.3 | 480.0 | 228.1 | 492.3 | 256.5 | 504.4 |
+| f0 from L_dm (GHz) | 5.40 |  | 4.93 |  | 4.65 |  |
 <!-- ledger end -->
 
 ## Design failures
