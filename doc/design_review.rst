@@ -202,3 +202,10 @@ kept here with the fix and the test or run that covers it in this release. A run
      - ``tests/faults/bank_unit_wrong_code.patch`` moves the one-LSB unit to the code1 lines in a copy of the layout
        script.
      - ``signoff/hinco_core.toml`` fault entry, caught by ``lvs``
+   * - R-12
+     - serious
+     - At the crossing of slow transistors and fast passives (ss, 1.08 V, -40 C, bcs) band_low read 4809.5 MHz,
+       above its 4800 MHz limit, while band_high at ff, 1.32 V, 85 C with wcs passives kept 67.6 MHz.
+     - L_dm from 4.5 to 4.57 nH; the core's own row held to 166 fF for the new inductance.
+     - ``make crossings`` (doc/crossings.md), tuning at both passive crossings: 4771.5 and 5226.2 MHz; not a row of
+       CI

@@ -24,6 +24,10 @@ sequencer, clocked by the reference, runs the wake-up.
 
 ## Results
 
+The figures of this table were made with L_dm at 4.5 nH. The coils now hold 4.57 nH, which lowers the band by
+about 0.7% (design notes, Crossings); these figures have not been run again at 4.57 nH, and the table's
+frequencies stand about 0.7% high until they are. The crossings' figures in doc/crossings.md are at 4.57 nH.
+
 Every figure below simulates the core (pair, bank, varactors and their decoupling) as Magic's capacitance
 extraction of the drawn layout. The coils, header, kick, buffer and sequencer stay schematic, so signoff prints
 "on the schematic" for these benches. The tuning figures and the wake figures at typical and slow_cold come from
@@ -57,7 +61,7 @@ are in its report.
 | tank_mode_ratio, w_cm over twice the oscillation at code 4 | 1.00 +- 0.05 at typical (project) | 1.000 (small signal w_cm / w_dm 1.91, 1.76 at code 0, 2.01 at code 7) | | | tank |
 | startup_loop_gain, small-signal loop gain at code 7 | at least 2 (project) | 3.47 | 2.45 | 4.17 | tank |
 | coil_q_dm, coil_q_cm | 12 +- 0.5 (project) | 12.0, 12.0 | | | tank |
-| core_fixed_capacitance, across the core's pins at code 0 (`signoff/hinco_core.toml`) | at most 169 fF (project) | 156.8 | 155.4 | 157.1 | core |
+| core_fixed_capacitance, across the core's pins at code 0 (`signoff/hinco_core.toml`) | at most 166 fF (project) | 156.8 | 155.4 | 157.1 | core |
 | sequencer_stale_synchroniser, failures | 0 (project) | 0 | | | seqstale |
 | model_agreement, sequencer rows | see the pending list | not built | | | |
 

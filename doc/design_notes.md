@@ -202,23 +202,23 @@ The 32-sample run has not completed on the extracted core (signoff/pending).
 
 ## Crossings
 
-`make crossings` did not complete on the extracted core, because its runs were held at low priority beside the CI
-run and the tuning runs and the last wake point passed their time-outs, so doc/crossings.md is not written yet
-(signoff/pending). What did finish, each from `signoff sim doc/crossings.toml BENCH --corner CROSSING --samples 0`:
+`make crossings` (doc/crossings.toml, run of commit bab0073's circuit on 2026-12-22, up to 8 runs at a time) ran
+every block's shortest bench at the four crossings on the extracted core with L_dm 4.57 nH; its generated record
+is doc/crossings.md, failures included. Summary:
 
-| Crossing | band_low (MHz) | band_high (MHz) | Overlap (MHz) | Wake, worst of three points (ns) | Stress (V) | lv stress (V) |
+| Crossing | band_low (MHz) | band_high (MHz) | Overlap (MHz) | Wake, worst of four points (ns) | Stress (V) | lv stress (V) |
 |---|---|---|---|---|---|---|
-| slow_cold_typical (ss, 1.08 V, -40 C) | | | | 5.48 | 2.22 | 1.29 |
-| fast_hot_low (ff, 1.08 V, 85 C, bcs) | | | | 3.51 (four points) | 2.20 | 1.16 |
-| slow_cold_fast_passives (ss, 1.08 V, -40 C, bcs) | 4809.5 | 5712.8 | 120.6 | 4.33 | 2.23 | 1.28 |
-| fast_hot_slow_passives (ff, 1.32 V, 85 C, wcs) | 4388.5 | 5267.6 | 37.0 | 2.48 | 2.81 | 1.41 |
+| slow_cold_typical (ss, 1.08 V, -40 C) | 4651.2 | 5608.7 | 99.4 | 5.34 | 2.22 | 1.28 |
+| fast_hot_low (ff, 1.08 V, 85 C, bcs) | 4639.0 | 5493.7 | 121.3 | 3.53 | 2.20 | 1.16 |
+| slow_cold_fast_passives (ss, 1.08 V, -40 C, bcs) | 4771.5 | 5667.9 | 119.6 | 4.83 | 2.23 | 1.28 |
+| fast_hot_slow_passives (ff, 1.32 V, 85 C, wcs) | 4354.2 | 5226.2 | 36.6 | 2.50 | 2.82 | 1.41 |
 
-band_low misses its 4800 MHz limit by 9.5 MHz where slow transistors meet fast passives, and band_high keeps 67.6
-MHz where fast transistors meet slow passives. The two edges span 1.095 against the 1.083 that the limits need, so
-an L_dm of 4.57 nH (the band 0.7% lower) would hold both by about 26 and 29 MHz. The mend is listed in
-signoff/pending and waits for a rerun of every figure. On the schematic, before drawing, the same crossings gave
-4771 and 5309 MHz. The pdown bench failed its operating point at both ss crossings until the bench took
-`.option rshunt=1e12`.
+With L_dm at 4.5 nH, band_low read 4809.5 MHz where slow transistors meet fast passives (9.5 MHz over its limit)
+while band_high kept 67.6 MHz where fast transistors meet slow passives. The two edges spanned 1.095 against the
+1.083 the limits need, so the band was lowered by 0.7% with L_dm 4.57 nH: 28.5 and 26.2 MHz of margin now.
+The pdown bench at the two ss crossings printed 0.0010667 uA, which signoff sim refuses as a possible missing unit
+prefix, so power_down_current was not judged there (signoff/pending). Every other row of these benches was met at
+every crossing. The README's figures at the specification's three corners were made at 4.5 nH, before this mend.
 
 ## Buffer divider
 
@@ -391,4 +391,5 @@ Centre tap at 1.252 V.
 | 6.4 fF between a unit's side nodes in the extraction | Metal2 risers of side_p and side_n ran beside each other along every strip | Risers leave from the strips' ends only, 2.5 fF |
 | Oscillation 1.9% lower and mode ratio 0.927 on the extracted core | The extracted tank nets carry about 24 fF a side and 6 fF across, against 10 and 2 fF estimated | L_dm 4.5 nH and k = 0.299 |
 | Wake runs void on the extracted core ('no such vector') | The bench probed the bank's nets by their schematic hierarchy, which the flat extraction does not have | The bench probes xbank_xu0_side_p and the like, and the layout labels the two probed units |
+| band_low 4809.5 MHz at ss, 1.08 V, -40 C with bcs passives (limit 4800) | The band was centred on the specification's three corners, which hold the passives typical; fast passives shrink the fixed capacitance | L_dm from 4.5 to 4.57 nH, band 0.7% lower, both edges about 27 MHz inside at the crossings |
 
