@@ -4,6 +4,7 @@
 * the small-signal w_dm at the awake operating point sits about 3% above the oscillation
 .param kc=0.299
 .param ldm=4.57n
+* 4.57n rather than 4.5n holds band_low at ss with bcs passives and band_high at ff with wcs passives (make crossings)
 .param lhalf={ldm/(2*(1+kc))}
 .param w0={2*3.14159265*5e9}
 

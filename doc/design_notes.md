@@ -202,7 +202,7 @@ The 32-sample run has not completed on the extracted core (signoff/pending).
 
 ## Crossings
 
-`make crossings` (doc/crossings.toml, run of commit bab0073's circuit on 2026-12-22, up to 8 runs at a time) ran
+`make crossings` (doc/crossings.toml, run on 2026-12-22 on the working tree committed as bab0073, up to 8 runs at a time) ran
 every block's shortest bench at the four crossings on the extracted core with L_dm 4.57 nH; its generated record
 is doc/crossings.md, failures included. Summary:
 
@@ -311,7 +311,7 @@ Most of the tank nets' capacitance is fringe: the node's perimeters in Magic's e
 fringe coefficients, give about 6 fF a side for the TopMetal2 spines and 5 fF for the capacitor plates on
 TopMetal1, which run the height of the bank. The core alone is held below 166 fF
 across its pins at code 0 (row `core_fixed_capacitance`), the capacitance at which the band's upper edge at
-fast_hot would reach 5200 MHz with the rest of the tank unchanged and L_dm at 4.57 nH (169 fF at 4.5 nH).
+fast_hot would reach 5200 MHz with the rest of the tank unchanged and L_dm at 4.57 nH (169 fF at 4.5 nH); the 166 fF is scaled by hand from the 4.5 nH figures, not simulated.
 
 The extracted core oscillated 1.9% lower than the schematic with its estimates (4802 against 4894 MHz at typical,
 code 4, tune 0.6 V, tank bench), close to the 4800 MHz edge of `function_typical`, and its common-mode resonance
@@ -391,5 +391,5 @@ Centre tap at 1.252 V.
 | 6.4 fF between a unit's side nodes in the extraction | Metal2 risers of side_p and side_n ran beside each other along every strip | Risers leave from the strips' ends only, 2.5 fF |
 | Oscillation 1.9% lower and mode ratio 0.927 on the extracted core | The extracted tank nets carry about 24 fF a side and 6 fF across, against 10 and 2 fF estimated | L_dm 4.5 nH and k = 0.299 |
 | Wake runs void on the extracted core ('no such vector') | The bench probed the bank's nets by their schematic hierarchy, which the flat extraction does not have | The bench probes xbank_xu0_side_p and the like, and the layout labels the two probed units |
-| band_low 4809.5 MHz at ss, 1.08 V, -40 C with bcs passives (limit 4800) | The band was centred on the specification's three corners, which hold the passives typical; fast passives shrink the fixed capacitance | L_dm from 4.5 to 4.57 nH, band 0.7% lower, both edges about 27 MHz inside at the crossings |
+| band_low 4809.5 MHz at ss, 1.08 V, -40 C with bcs passives (limit 4800) | The specification's corners pair slow transistors with slow passives (slow_cold, wcs) and fast with fast (fast_hot, bcs); slow transistors with fast passives hold less fixed capacitance than slow_cold and a smaller varactor swing than fast_hot | L_dm from 4.5 to 4.57 nH, band 0.7% lower, both edges about 27 MHz inside at the crossings |
 
