@@ -51,11 +51,11 @@ def sim(bench, corner, *options, config=CONFIG):
     return found
 
 
-def write_section(name, body):
-    """Replace the text between the section's begin and end markers in the design notes."""
+def write_section(name, body, path=NOTES):
+    """Replace the text between the section's begin and end markers in the design notes or another document."""
     begin, end = f"<!-- {name} begin -->", f"<!-- {name} end -->"
-    text = NOTES.read_text()
+    text = path.read_text()
     if begin not in text or end not in text:
-        sys.exit(f"{NOTES} has no {name} markers")
+        sys.exit(f"{path} has no {name} markers")
     head, rest = text.split(begin, 1)
-    NOTES.write_text(head + begin + "\n" + body.rstrip("\n") + "\n" + end + rest.split(end, 1)[1])
+    path.write_text(head + begin + "\n" + body.rstrip("\n") + "\n" + end + rest.split(end, 1)[1])

@@ -1,0 +1,190 @@
+"""Write the README's results and bench-time tables from the folders of one complete signoff run of each configuration.
+
+    python3 doc/make_results.py --root CLONE --run "the clean-clone CI run of 1ef581d"
+
+CLONE is the project root in which `make test` ran (its build/signoff holds the reports).
+"""
+import argparse
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from generated import ROOT, write_section
+
+README = ROOT / "README.md"
+CONFIGS = {"hinco": ("signoff/hinco.limits.toml", "signoff/hinco.toml"), "hinco_core": ("signoff/hinco_core.toml",)}
+CORNERS = ("typical", "slow_cold", "fast_hot")
+EXTRACTED = "hinco_core, extracted by Magic"
+
+
+def rows(paths):
+    found = []
+    for path in paths:
+        found += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return found
+
+
+def place(where):
+    """Corner, sample and point of a values.csv entry ('typical', 'typical sample 3', 'fast_hot code=0 vtune=0.2')."""
+    words = where.split()
+    if not words:
+        raise ValueError("empty place")
+    corner, sample, point = words[0], None, []
+    rest = words[1:]
+    if rest[:1] == ["sample"]:
+        if len(rest) < 2 or not rest[1].isdigit():
+            raise ValueError(f"no sample number in '{where}'")
+        sample, rest = int(rest[1]), rest[2:]
+    for word in rest:
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value:
+            raise ValueError(f"unread word '{word}' in '{where}'")
+        point.append((name, value))
+    return corner, sample, tuple(point)
+
+
+def values(folder):
+    path = folder / "spec/values.csv"
+    if not path.exists():
+        sys.exit(f"{path} is missing")
+    found = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                value = float(entry["value"])
+                corner, sample, point = place(entry["where"])
+            except (KeyError, ValueError) as error:
+                sys.exit(f"{path}: unread entry {entry}: {error}")
+            found.setdefault(entry["row"], []).append((corner, sample, point, value))
+    return found
+
+
+def worst(row, entries):
+    """The entry that sits closest to the row's limit, or the largest for a row with no limit."""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        middle, half = (low + high) / 2, (high - low) / 2
+        return max(entries, key=lambda entry: abs(entry[3] - middle) / half)
+    if low is not None:
+        return min(entries, key=lambda entry: entry[3])
+    return max(entries, key=lambda entry: entry[3])
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 100:
+        return f"{value:.1f}"
+    if abs(value) >= 1:
+        return f"{value:.2f}"
+    return f"{value:.3g}"
+
+
+def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}{unit}"
+    elif low is not None:
+        text = f"at least {low:g}{unit}"
+    elif high is not None:
+        text = f"at most {high:g}{unit}"
+    else:
+        return "reported"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def cell(row, entries):
+    if not entries:
+        return ""
+    corner, sample, point, value = worst(row, entries)
+    notes = []
+    if point:
+        notes.append(", ".join(f"{name} {value}" for name, value in point))
+    if any(entry[1] is not None for entry in entries):
+        notes.append(f"worst of {len({entry[1] for entry in entries})} samples")
+    return number(value) + (f" ({'; '.join(notes)})" if notes else "")
+
+
+def netlist(folder, bench):
+    """How the core was simulated in a bench's runs, from the cells file that signoff wrote for them."""
+    texts = [path.read_text(errors="replace") for path in (folder / "spec" / bench).glob("*/cells.spice")]
+    if not texts:
+        return "no core"
+    if all(EXTRACTED in text for text in texts):
+        return "core extracted"
+    if any(EXTRACTED in text for text in texts):
+        return "core mixed"
+    return "core schematic" if any("hinco_core" in text for text in texts) else "no core"
+
+
+def results(root, run):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Bench | Netlist |", "|---" * (len(CORNERS) + 4) + "|"]
+    missing = []
+    for config, paths in CONFIGS.items():
+        folder = root / "build/signoff" / config
+        found = values(folder)
+        for row in rows(paths):
+            bench = row["figure"].split(".")[0]
+            entries = found.get(row["name"], [])
+            if not entries:
+                missing.append(row["name"])
+                continue
+            cells = [cell(row, [entry for entry in entries if entry[0] == corner]) for corner in CORNERS]
+            if not any(cells):
+                sys.exit(f"{config}: row {row['name']} has values at none of {', '.join(CORNERS)}")
+            name = f"{row['name']} (mismatch)" if row.get("samples") else row["name"]
+            lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {bench} | {netlist(folder, bench)} |")
+    text = (f"This table is generated by doc/make_results.py from {run}: each configuration's spec/values.csv, "
+            "with the worst value of each row at each corner (over its code and tune points and its mismatch "
+            "samples, named beside it). The last column says how the core was simulated in that bench's runs, "
+            "from the cells file that signoff wrote for them. Every other block is schematic.\n\n" + "\n".join(lines))
+    if missing:
+        text += "\n\nRows with no value in that run (signoff/pending): " + ", ".join(missing) + "."
+    return text
+
+
+def times(root, run):
+    """Runs of each bench and their wall time, from the first and last file times of each run's folder."""
+    lines = ["| Bench | Runs | Longest run (s) | All runs (s) |", "|---|---|---|---|"]
+    total = 0
+    for config in CONFIGS:
+        spec = root / "build/signoff" / config / "spec"
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            spans = []
+            for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+                stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+                if stamps:
+                    spans.append(max(stamps) - min(stamps))
+            if not spans:
+                sys.exit(f"{bench} holds no run")
+            total += sum(spans)
+            lines.append(f"| {bench.name} | {len(spans)} | {max(spans):.0f} | {sum(spans):.0f} |")
+    return (f"This table is generated by doc/make_results.py from {run}. A run's time is the span between the "
+            "first and the last file written in its folder, so it is wall time, and each run is one ngspice thread. "
+            "The planted faults' runs, which signoff makes in folders of their own, are not counted. "
+            f"All runs together: {total:.0f} s.\n\n" + "\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--root", type=Path, required=True, help="project root in which make test ran")
+    parser.add_argument("--run", required=True, help="the run, as the README names it")
+    arguments = parser.parse_args()
+
+    verdicts = []
+    for config in CONFIGS:
+        report = arguments.root / "build/signoff" / config / "report.json"
+        if not report.exists():
+            sys.exit(f"{report} is missing")
+        verdicts.append(f"SIGNOFF {json.loads(report.read_text()).get('verdict')} for signoff/{config}.toml")
+
+    run = f"{arguments.run} ({', '.join(verdicts)})"
+    write_section("results", results(arguments.root, run), README)
+    write_section("bench times", times(arguments.root, run), README)
+
+
+if __name__ == "__main__":
+    main()

@@ -48,11 +48,9 @@ Tuning bench figures at each crossing (band_low at most 4800 MHz, band_high at l
 | bufstart | buffer_startup | t_bias_ns | at most 40 | 5.3175 ns | met on the schematic |
 | bufloop | buffer_stability | pm_deg | at least 60 | 74.9411 deg | met on the schematic |
 | pushing | pushing | kpush_mhz_per_v | no limit | -1184.74 MHz/V | measured on the schematic |
-| pdown | power_down_current (fast_hot only) | i_pd_ua |  | none | not measured |
+| pdown | power_down_current (fast_hot only) | i_pd_ua | at most 5 | 0.00106672 uA | met on the schematic |
 
-Failed benches and rows not met at this crossing:
-
-- pdown, row power_down_current (fast_hot only): not measured, i_pd_ua is 0.0010667 against at most 5 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["i_pd_ua"]
+Every bench ran and every row was met at this crossing.
 
 ## fast_hot_low
 
@@ -106,11 +104,9 @@ Every bench ran and every row was met at this crossing.
 | bufstart | buffer_startup | t_bias_ns | at most 40 | 5.2175 ns | met on the schematic |
 | bufloop | buffer_stability | pm_deg | at least 60 | 75.8367 deg | met on the schematic |
 | pushing | pushing | kpush_mhz_per_v | no limit | -1167.86 MHz/V | measured on the schematic |
-| pdown | power_down_current (fast_hot only) | i_pd_ua |  | none | not measured |
+| pdown | power_down_current (fast_hot only) | i_pd_ua | at most 5 | 0.00106672 uA | met on the schematic |
 
-Failed benches and rows not met at this crossing:
-
-- pdown, row power_down_current (fast_hot only): not measured, i_pd_ua is 0.0010667 against at most 5 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["i_pd_ua"]
+Every bench ran and every row was met at this crossing.
 
 ## fast_hot_slow_passives
 
@@ -142,14 +138,14 @@ Every bench ran and every row was met at this crossing.
 
 ## CPU time
 
-CPU seconds (user and system) of each signoff sim run, with its ngspice runs and post scripts. Up to 8 runs were made at a time, each on one core.
+CPU seconds (user and system) of each signoff sim run, with its ngspice runs and post scripts. Up to 3 runs were made at a time, each on one core.
 
 | Bench | slow_cold_typical | fast_hot_low | slow_cold_fast_passives | fast_hot_slow_passives |
 |---|---|---|---|---|
-| tank | 97 | 137 | 109 | 98 |
-| tuning | 785 | 794 | 801 | 803 |
-| wake | 1532 | 1374 | 1554 | 1541 |
-| bufstart | 20 | 18 | 21 | 21 |
-| bufloop | 2 | 2 | 2 | 2 |
-| pushing | 122 | 125 | 114 | 124 |
-| pdown | 336 | 333 | 351 | 354 |
+| tank | 58 | 74 | 56 | 53 |
+| tuning | 362 | 354 | 415 | 406 |
+| wake | 731 | 663 | 743 | 747 |
+| bufstart | 13 | 13 | 11 | 12 |
+| bufloop | 1 | 1 | 1 | 1 |
+| pushing | 48 | 51 | 56 | 60 |
+| pdown | 176 | 171 | 160 | 145 |
