@@ -7,7 +7,8 @@ reading of the plan and the specification added cases S-1 and S-2. The first tra
 read at review as a designer reads it (every cell's netlist, the benches and their measurement code, the phase-noise
 bias points and ISF tables, a wake waveform and a per-device noise summary), which gave R-1 to R-6. The drawn core was
 read the same way (the layout script, the DRC and LVS reports, Magic's extracted netlist and its capacitance to
-each net, and the benches' runs on the extraction), which gave R-7 to R-11. Each finding is
+each net, and the benches' runs on the extraction), which gave R-7 to R-11, and its runs at the crossings of the
+specification's ranges gave R-12. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -164,7 +165,7 @@ kept here with the fix and the test or run that covers it in this release. A run
      - CI took 25 to 35 minutes before any extraction, and the common-mode ISF runs add to it.
      - Runs were shortened, never rows: the wake runs end 62 ns after release, and the pnoise settle run is 6 ns.
        The README records runs and CPU time of each bench and the whole CI time.
-     - The README's bench table and the CI run
+     - The README's bench table and the CI run (clean-clone CI run of 05bf716: 35 minutes on 8 cores)
    * - R-7
      - serious
      - The extracted core oscillated 1.9% below its schematic with estimated loads (4802 MHz at typical, code 4,
@@ -176,8 +177,9 @@ kept here with the fix and the test or run that covers it in this release. A run
      - serious
      - The first drawing ran side_p's and side_n's metal2 along every switch strip, 6.4 fF across each off switch,
        which raises the bank's off-state capacitance at code 0 and costs the band's upper edge.
-     - Risers leave from the strips' ends only (2.5 fF). The core alone is held to 169 fF across its pins at
-       code 0, the value that would put the band's upper edge at fast_hot at 5200 MHz.
+     - Risers leave from the strips' ends only (2.5 fF). The core alone is held to 166 fF across its pins at
+       code 0, the value that would put the band's upper edge at fast_hot at 5200 MHz with L_dm at 4.57 nH, scaled
+       by hand from the runs at 4.5 nH (169 fF there).
      - ``core`` bench of ``signoff/hinco_core.toml``, row ``core_fixed_capacitance``; ``tuning`` row ``band_high``
    * - R-9
      - minor
@@ -207,5 +209,5 @@ kept here with the fix and the test or run that covers it in this release. A run
      - At the crossing of slow transistors and fast passives (ss, 1.08 V, -40 C, bcs) band_low read 4809.5 MHz,
        above its 4800 MHz limit, while band_high at ff, 1.32 V, 85 C with wcs passives kept 67.6 MHz.
      - L_dm from 4.5 to 4.57 nH; the core's own row held to 166 fF for the new inductance.
-     - ``make crossings`` (doc/crossings.md), tuning at both passive crossings: 4771.5 and 5226.2 MHz; not a row of
-       CI
+     - ``make crossings`` of 1ef581d (doc/crossings.md), tuning at both passive crossings: 4771.5 and 5226.2 MHz;
+       not a row of CI

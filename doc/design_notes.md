@@ -189,9 +189,9 @@ of the phase noise, which the header's flicker sets today.
 ## Code overlap under mismatch
 
 The varactor is sized for a large-signal step of at least 1.3 bank LSBs, so the tuning ranges of adjacent codes
-overlap at every corner. On the extracted core the least overlap is 77 MHz at typical, 79 MHz at slow_cold and
-62 MHz at fast_hot (tuning bench, full run of this release), and the 8 mismatch samples of the code_overlap_mismatch
-row at typical move it by less than 1 MHz (76.2 to 77.4 MHz). The crossings are below. The tuning
+overlap at every corner. On the extracted core the least overlap is 76.2 MHz at typical, 78.7 MHz at slow_cold and
+61.7 MHz at fast_hot (tuning bench, clean-clone CI run of 05bf716), and the 8 mismatch samples of the
+code_overlap_mismatch row at typical move it by less than 1 MHz (75.5 to 76.6 MHz, same run). The crossings are below. The tuning
 bench is also run at slow_cold with 32 mismatch samples of signoff's fixed seeds (`make overlap-mismatch`, outside
 CI), below.
 
