@@ -15,7 +15,7 @@ from generated import ROOT, write_section
 
 README = ROOT / "README.md"
 CONFIGS = {"hinco": ("signoff/hinco.limits.toml", "signoff/hinco.toml"), "hinco_core": ("signoff/hinco_core.toml",)}
-CORNERS = ("typical", "slow_cold", "fast_hot")
+CORNERS = tuple(corner["name"] for corner in tomllib.loads((ROOT / CONFIGS["hinco"][0]).read_text())["corner"])
 EXTRACTED = "hinco_core, extracted by Magic"
 
 
@@ -89,15 +89,18 @@ def number(value):
     return f"{value:.3g}"
 
 
+def unit(row):
+    return f" {row['unit']}" if row.get("unit") else ""
+
+
 def limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
-        text = f"{low:g} to {high:g}{unit}"
+        text = f"{low:g} to {high:g}{unit(row)}"
     elif low is not None:
-        text = f"at least {low:g}{unit}"
+        text = f"at least {low:g}{unit(row)}"
     elif high is not None:
-        text = f"at most {high:g}{unit}"
+        text = f"at most {high:g}{unit(row)}"
     else:
         return "reported"
     return text + (" (stretch)" if row.get("stretch") else "")
@@ -141,8 +144,7 @@ def results(root, run):
                 continue
             for corner, _, point, value in entries:
                 if corner is None:
-                    unit = f" {row['unit']}" if row.get("unit") else ""
-                    elsewhere.append(f"{row['name']} ({limit(row)}) is {number(value)}{unit}, {point[0]}.")
+                    elsewhere.append(f"{row['name']} ({limit(row)}) is {number(value)}{unit(row)}, {point[0]}.")
             cells = [cell(row, [entry for entry in entries if entry[0] == corner]) for corner in CORNERS]
             if not any(cells):
                 continue
