@@ -32,8 +32,8 @@ pairs() {
     done
 }
 
-python3 -m model.measure wake wake.txt --release-signal xdut.core_pd --plus $top.tank_p --minus $top.tank_n $(pairs "$tank")
-python3 -m model.measure vmax wake.txt --name vgs_lv_max_v $(pairs "$lv")
+python3 -m measure.oscillation wake wake.txt --release-signal xdut.core_pd --plus $top.tank_p --minus $top.tank_n $(pairs "$tank")
+python3 -m measure.oscillation vmax wake.txt --name vgs_lv_max_v $(pairs "$lv")
 
 # vtune departure after release, averaged over about one period of the tank
-python3 -m model.measure step wake.txt --release-signal xdut.core_pd --signal vtune --average 0.2e-9 --name vtune_step_mv
+python3 -m measure.oscillation step wake.txt --release-signal xdut.core_pd --signal vtune --average 0.2e-9 --name vtune_step_mv

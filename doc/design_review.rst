@@ -60,7 +60,7 @@ kept here with the fix and the test or run that covers it in this release. A run
      - Wake runs use a 100 MHz reference, time from the core_pd edge and run 70 ns past release (shortened from
        the planned 100 ns for CI time, which still leaves the final 20 ns window after the 40 ns limit). Unless the
        final 20 ns hold at least 1.2 Vpp and drift under 0.1%, the run length is printed.
-     - ``tests/test_measure.py``: a waveform that never starts and two still settling must read as the run length
+     - ``tests/test_oscillation.py``: a waveform that never starts and two still settling must read as the run length
    * - DR-7
      - serious
      - A free-running reference clocks the sequencer in power-down, which costs 7.5 to 18 uA.

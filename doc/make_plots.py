@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import measure, waveforms  # noqa: E402
+from measure import oscillation, waveforms  # noqa: E402
 
 RUNS = ROOT / "build/signoff"
 WAKE = RUNS / "hinco.sim.wake/spec/wake/typical_code_0.0_vtune_0.2/wake.txt"
@@ -24,9 +24,9 @@ TUNING = RUNS / "hinco.sim.tuning/spec/tuning/typical"
 def wake_plot():
     data = waveforms.read_waveforms(WAKE)
     time = data[data.scale]
-    release = measure.falling_edge(time, data["xdut.core_pd"])
+    release = oscillation.falling_edge(time, data["xdut.core_pd"])
     differential = data["xdut.xana.tank_p"] - data["xdut.xana.tank_n"]
-    crossings = measure.rising_crossings(time, differential, hysteresis=0.1)
+    crossings = oscillation.rising_crossings(time, differential, hysteresis=0.1)
     crossings = crossings[crossings > release]
     frequency = 1e-6 / np.diff(crossings)
 
@@ -58,7 +58,7 @@ def tuning_plot():
             data = waveforms.read_waveforms(TUNING / f"tune_{code}_{tune:.1f}.txt")
             time = data[data.scale]
             signal = data["xdut.tank_p"] - data["xdut.tank_n"]
-            frequency, _ = measure.settled_figures(time, signal, 4e-9)
+            frequency, _ = oscillation.settled_figures(time, signal, 4e-9)
             codes.append(code)
             frequencies.append(frequency / 1e9)
         axis.plot(codes, frequencies, marker + "-", label=f"tune {tune} V")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import phase_noise, waveforms
+from measure import phase_noise, waveforms
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.0
@@ -272,7 +272,7 @@ def test_commands(tmp_path, monkeypatch, capsys):
     assert phase_noise.main(["pn", "isf.txt", "noise.txt", "--stationary", str(tank_noise)]) != 0
     assert phase_noise.main(["isf", "isf_run.txt", "--dq", str(DQ), "--times", "1e-10," + times]) != 0
     captured = capsys.readouterr()
-    assert captured.out == "" and captured.err.count("model.phase_noise") == 2
+    assert captured.out == "" and captured.err.count("measure.phase_noise") == 2
 
 
 # differential and common-mode terms

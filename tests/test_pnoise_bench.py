@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import pnoise_bench
-from model.phase_noise import Isf
+from measure import pnoise_bench
+from measure.phase_noise import Isf
 
 TWO_PI = 2 * np.pi
 PERIOD = 2e-10

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import tank, waveforms
+from measure import tank, waveforms
 
 CASES = Path(__file__).parent / "cases"
 
@@ -110,7 +110,7 @@ def test_command_fails_on_bad_input(tmp_path, capsys):
     assert tank.main(["q", str(tmp_path / "absent.txt"), "--mode", "dm"]) != 0
     assert tank.main(["q", str(CASES / "sine_tran.txt"), "--mode", "dm"]) != 0
     captured = capsys.readouterr()
-    assert captured.out == "" and captured.err.count("model.tank q") == 3
+    assert captured.out == "" and captured.err.count("measure.tank q") == 3
 
 
 def write_sine(path, frequency, stop=10e-9, step=2e-12, amplitude=1.0):
@@ -164,7 +164,7 @@ def test_oscillating_command_fails(tmp_path, monkeypatch, capsys, case):
                  "--start", start]
     assert tank.main(arguments) != 0
     captured = capsys.readouterr()
-    assert captured.out == "" and "model.tank oscillating" in captured.err
+    assert captured.out == "" and "measure.tank oscillating" in captured.err
 
 
 def test_oscillation_figures():
@@ -243,4 +243,4 @@ def test_loop_command(tmp_path, monkeypatch, capsys):
     assert tank.main(["loop", "--dm", "dm.txt", "--loop", "short.txt", "--code", "7"]) != 0
     assert tank.main(["loop", "--dm", "dm.txt", "--loop", "dm.txt", "--code", "7"]) != 0
     captured = capsys.readouterr()
-    assert captured.out == "" and captured.err.count("model.tank loop") == 2
+    assert captured.out == "" and captured.err.count("measure.tank loop") == 2

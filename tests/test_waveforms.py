@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import waveforms
+from measure import waveforms
 
 CASES = Path(__file__).parent / "cases"
 TRAN = "time v(p) v(n)\n0 0 0\n1e-12 0.1 -0.1\n2e-12 0.2 -0.2\n"

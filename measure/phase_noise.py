@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import cli, waveforms
-from model.measure import rising_crossings
+from measure import cli, waveforms
+from measure.oscillation import rising_crossings
 
 TWO_PI = 2 * np.pi
 
@@ -266,7 +266,7 @@ def _pn(arguments):
 
 
 def _parser():
-    parser = argparse.ArgumentParser(prog="python3 -m model.phase_noise")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.phase_noise")
     commands = parser.add_subparsers(dest="command", required=True)
 
     isf = commands.add_parser("isf", help="ISF table (index phase h) from an injection transient")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import cli, waveforms
+from measure import cli, waveforms
 
 TUNE_ENDS = (0.2, 1.0)
 MID_POINT = (4, 0.6)
@@ -340,7 +340,7 @@ def _freq(arguments):
 
 
 def _parser():
-    parser = argparse.ArgumentParser(prog="python3 -m model.measure")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.oscillation")
     commands = parser.add_subparsers(dest="command", required=True)
 
     def signal_options(command):

@@ -21,9 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import waveforms
-from model.measure import cycle_swing, rising_crossings
-from model.phase_noise import (BOLTZMANN, TWO_PI, Isf, coil_dbc, cross_spectra, cycle_average, dbc, flicker_terms,
+from measure import waveforms
+from measure.oscillation import cycle_swing, rising_crossings
+from measure.phase_noise import (BOLTZMANN, TWO_PI, Isf, coil_dbc, cross_spectra, cycle_average, dbc, flicker_terms,
                                isf_from_injections, white_terms)
 
 POINTS = 16

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from model import measure, waveforms
+from measure import oscillation, waveforms
 
 F0 = 5e9
 RELEASE = 30e-9
@@ -43,7 +43,7 @@ def save(path, columns):
 
 def test_rising_crossings_on_uneven_steps():
     time = grid(10e-9)
-    crossings = measure.rising_crossings(time, np.sin(2 * np.pi * F0 * time + 0.3))
+    crossings = oscillation.rising_crossings(time, np.sin(2 * np.pi * F0 * time + 0.3))
     expected = (np.arange(1, 51) - 0.3 / (2 * np.pi)) / F0
     expected = expected[expected < time[-1]]
     assert crossings.size == expected.size
@@ -52,7 +52,7 @@ def test_rising_crossings_on_uneven_steps():
 
 def test_rising_not_falling():
     time = grid(2e-9)
-    crossings = measure.rising_crossings(time, -np.sin(2 * np.pi * F0 * time))
+    crossings = oscillation.rising_crossings(time, -np.sin(2 * np.pi * F0 * time))
     assert crossings[0] == pytest.approx(0.5 / F0, abs=1e-15)
 
 
@@ -60,8 +60,8 @@ def test_hysteresis_rejects_ripple():
     time = grid(4e-9)
     ripple = 0.05 * np.sin(2 * np.pi * 40 * F0 * time)
     signal = np.sin(2 * np.pi * F0 * time) + ripple
-    assert measure.rising_crossings(time, signal).size > 19
-    assert measure.rising_crossings(time, signal, hysteresis=0.1).size == 19
+    assert oscillation.rising_crossings(time, signal).size > 19
+    assert oscillation.rising_crossings(time, signal, hysteresis=0.1).size == 19
 
 
 def test_mean_and_cycle_frequency():
@@ -69,23 +69,23 @@ def test_mean_and_cycle_frequency():
     rate = F0 * (1 + 0.01 * (time > 10e-9))
     theta = np.concatenate([[0.0], np.cumsum(np.pi * (rate[1:] + rate[:-1]) * np.diff(time))])
     signal = np.sin(theta)
-    assert measure.mean_frequency(time, signal, 0, 9e-9) == pytest.approx(F0, rel=1e-6)
-    assert measure.mean_frequency(time, signal, 11e-9, None) == pytest.approx(1.01 * F0, rel=1e-6)
-    crossings = measure.rising_crossings(time, signal)
-    assert np.allclose(1 / measure.periods(crossings[:10]), F0, rtol=1e-6)
-    ends, frequencies = measure.cycle_frequency(crossings, cycles=2)
+    assert oscillation.mean_frequency(time, signal, 0, 9e-9) == pytest.approx(F0, rel=1e-6)
+    assert oscillation.mean_frequency(time, signal, 11e-9, None) == pytest.approx(1.01 * F0, rel=1e-6)
+    crossings = oscillation.rising_crossings(time, signal)
+    assert np.allclose(1 / oscillation.periods(crossings[:10]), F0, rtol=1e-6)
+    ends, frequencies = oscillation.cycle_frequency(crossings, cycles=2)
     assert np.allclose(frequencies[ends < 10e-9], F0, rtol=1e-6)
     assert np.allclose(frequencies[ends > 10.5e-9], 1.01 * F0, rtol=1e-6)
     with pytest.raises(ValueError):
-        measure.mean_frequency(time, signal, 5e-9, 5.1e-9)
+        oscillation.mean_frequency(time, signal, 5e-9, 5.1e-9)
 
 
 def test_cycle_swing_is_peak_to_peak():
     time = grid(4e-9)
     amplitude = np.where(time < 2e-9, 0.8, 0.3)
     signal = amplitude * np.sin(2 * np.pi * F0 * time)
-    crossings = measure.rising_crossings(time, signal)
-    swings = measure.cycle_swing(time, signal, crossings)
+    crossings = oscillation.rising_crossings(time, signal)
+    swings = oscillation.cycle_swing(time, signal, crossings)
     assert np.allclose(swings[:9], 1.6, rtol=1e-3)
     assert np.allclose(swings[-9:], 0.6, rtol=1e-3)
 
@@ -93,9 +93,9 @@ def test_cycle_swing_is_peak_to_peak():
 def test_falling_edge_of_release():
     time = grid(40e-9, step=10e-12)
     core_pd = np.interp(time, [0, 10e-9, 10.05e-9, 30e-9, 30.05e-9], [0, 0, 1.2, 1.2, 0])
-    assert measure.falling_edge(time, core_pd) == pytest.approx(30.025e-9, abs=1e-12)
+    assert oscillation.falling_edge(time, core_pd) == pytest.approx(30.025e-9, abs=1e-12)
     with pytest.raises(ValueError):
-        measure.falling_edge(time, np.full_like(time, 1.2))
+        oscillation.falling_edge(time, np.full_like(time, 1.2))
 
 
 # wake-up
@@ -103,14 +103,14 @@ def test_falling_edge_of_release():
 def test_never_starts():
     time, _ = wake_signal(lambda t: 0 * t)
     noise = 1e-6 * np.random.default_rng(2).standard_normal(time.size)
-    result = measure.wake_time(time, noise, RELEASE)
+    result = oscillation.wake_time(time, noise, RELEASE)
     assert not result.settled
     assert result.t_wake == pytest.approx(END - RELEASE, rel=1e-3)
 
 
 def test_still_growing_below_swing():
     time, signal = wake_signal(lambda t: 0.5 * np.exp((t - 100e-9) / 20e-9))
-    result = measure.wake_time(time, signal, RELEASE)
+    result = oscillation.wake_time(time, signal, RELEASE)
     assert not result.settled
     assert result.t_wake == pytest.approx(END - RELEASE, rel=1e-3)
 
@@ -118,7 +118,7 @@ def test_still_growing_below_swing():
 def test_still_drifting_above_swing():
     time, signal = wake_signal(lambda t: np.full_like(t, 1.0),
                                lambda t: F0 * (1 + 0.1 * np.exp(-t / 40e-9)))
-    result = measure.wake_time(time, signal, RELEASE)
+    result = oscillation.wake_time(time, signal, RELEASE)
     assert not result.settled
     assert result.t_wake == pytest.approx(END - RELEASE, rel=1e-3)
 
@@ -126,7 +126,7 @@ def test_still_drifting_above_swing():
 def test_exponential_start():
     tau = 4e-9
     time, signal = wake_signal(lambda t: 1.5 * (1 - np.exp(-t / tau)))
-    result = measure.wake_time(time, signal, RELEASE)
+    result = oscillation.wake_time(time, signal, RELEASE)
     assert result.settled
     assert result.swing == pytest.approx(3.0, rel=1e-3)
     assert result.frequency == pytest.approx(F0, rel=1e-6)
@@ -136,7 +136,7 @@ def test_exponential_start():
 def test_release_time_is_the_origin():
     tau = 4e-9
     time, signal = wake_signal(lambda t: 1.5 * (1 - np.exp(-t / tau)), release=45e-9)
-    result = measure.wake_time(time, signal, 45e-9)
+    result = oscillation.wake_time(time, signal, 45e-9)
     assert abs(result.t_wake - tau * np.log(10)) < 1 / F0
     assert result.run_length == pytest.approx(END - 45e-9, rel=1e-3)
 
@@ -146,7 +146,7 @@ def test_frequency_settles_after_amplitude(cycles):
     tau = 5e-9
     time, signal = wake_signal(lambda t: 1.0 * (1 - np.exp(-t / 0.5e-9)),
                                lambda t: F0 * (1 + 0.02 * np.exp(-t / tau)))
-    result = measure.wake_time(time, signal, RELEASE, cycles=cycles)
+    result = oscillation.wake_time(time, signal, RELEASE, cycles=cycles)
     assert result.settled
     assert abs(result.t_wake - tau * np.log(4)) < cycles / F0
 
@@ -154,16 +154,16 @@ def test_frequency_settles_after_amplitude(cycles):
 def test_amplitude_settles_after_frequency():
     time, signal = wake_signal(lambda t: 1.0 * (1 - np.exp(-t / 6e-9)),
                                lambda t: F0 * (1 + 0.02 * np.exp(-t / 1e-9)))
-    result = measure.wake_time(time, signal, RELEASE)
+    result = oscillation.wake_time(time, signal, RELEASE)
     assert abs(result.t_wake - 6e-9 * np.log(10)) < 1 / F0
 
 
 def test_wake_bad_release():
     time, signal = wake_signal(lambda t: np.full_like(t, 1.0))
     with pytest.raises(ValueError):
-        measure.wake_time(time, signal, END + 1e-9)
+        oscillation.wake_time(time, signal, END + 1e-9)
     with pytest.raises(ValueError):
-        measure.wake_time(time, signal, END - 10e-9)
+        oscillation.wake_time(time, signal, END - 10e-9)
 
 
 # settled step
@@ -179,7 +179,7 @@ def tune_disturbance(step, tau=3e-9, final=0.6, ripple=0.0):
 @pytest.mark.parametrize("step", [8e-3, -8e-3, 20e-3])
 def test_settled_step_sign_and_size(step):
     time, signal = tune_disturbance(step)
-    value, when = measure.settled_step(time, signal, RELEASE)
+    value, when = oscillation.settled_step(time, signal, RELEASE)
     assert value == pytest.approx(step, rel=1e-2)
     assert when == pytest.approx(RELEASE, abs=10e-12)
 
@@ -189,22 +189,22 @@ def test_settled_step_against_a_slow_tail():
     time, signal = tune_disturbance(10e-3, tau=20e-9)
     tail = time >= time[-1] - 20e-9
     final = np.mean(signal[tail])
-    value, _ = measure.settled_step(time, signal, RELEASE)
+    value, _ = oscillation.settled_step(time, signal, RELEASE)
     assert value == pytest.approx(0.6 + 10e-3 - final, rel=1e-2)
     assert final - 0.6 > 0.3e-3
 
 
 def test_settled_step_averages_ripple():
     time, signal = tune_disturbance(5e-3, ripple=20e-3)
-    assert measure.settled_step(time, signal, RELEASE)[0] > 20e-3
-    value, _ = measure.settled_step(time, signal, RELEASE, average=1 / F0)
+    assert oscillation.settled_step(time, signal, RELEASE)[0] > 20e-3
+    value, _ = oscillation.settled_step(time, signal, RELEASE, average=1 / F0)
     assert value == pytest.approx(5e-3 * np.exp(-0.5 / F0 / 3e-9), rel=3e-2)
 
 
 def test_settled_step_later_larger_departure():
     time, signal = tune_disturbance(4e-3)
     signal = signal - 9e-3 * np.exp(-((time - 50e-9) / 1e-9) ** 2)
-    value, when = measure.settled_step(time, signal, RELEASE)
+    value, when = oscillation.settled_step(time, signal, RELEASE)
     assert value == pytest.approx(-9e-3, rel=1e-2)
     assert when == pytest.approx(50e-9, abs=10e-12)
 
@@ -212,19 +212,19 @@ def test_settled_step_later_larger_departure():
 def test_settled_step_ignores_before_release():
     time, signal = tune_disturbance(4e-3)
     signal = signal + np.where(time < RELEASE - 1e-9, 50e-3, 0.0)
-    assert measure.settled_step(time, signal, RELEASE)[0] == pytest.approx(4e-3, rel=1e-2)
+    assert oscillation.settled_step(time, signal, RELEASE)[0] == pytest.approx(4e-3, rel=1e-2)
 
 
 def test_settled_step_bad_input():
     time, signal = tune_disturbance(4e-3)
     with pytest.raises(ValueError):
-        measure.settled_step(time, signal, time[-1] + 1e-9)
+        oscillation.settled_step(time, signal, time[-1] + 1e-9)
     with pytest.raises(ValueError):
-        measure.settled_step(time, signal, time[-1] - 10e-9)
+        oscillation.settled_step(time, signal, time[-1] - 10e-9)
     with pytest.raises(ValueError):
-        measure.settled_step(time, signal, RELEASE, average=200e-9)
+        oscillation.settled_step(time, signal, RELEASE, average=200e-9)
     with pytest.raises(ValueError):
-        measure.settled_step(time, signal[:-1], RELEASE)
+        oscillation.settled_step(time, signal[:-1], RELEASE)
 
 
 # terminal voltage
@@ -235,15 +235,15 @@ def test_largest_terminal_voltage():
              "tank_n": 1.2 - 1.5 * np.sin(2 * np.pi * F0 * time),
              "ct": np.full_like(time, 1.2)}
     pairs = [("tank_p", "ct"), ("tank_n", "0"), ("tank_n", "tank_p")]
-    value, worst = measure.largest_terminal_voltage(nodes, pairs)
+    value, worst = oscillation.largest_terminal_voltage(nodes, pairs)
     assert value == pytest.approx(3.0, rel=1e-3)
     assert worst == ("tank_n", "tank_p")
-    assert measure.largest_terminal_voltage(nodes, pairs[::-1])[0] == value
-    assert measure.largest_terminal_voltage(nodes, [("ct", "tank_p")])[0] == pytest.approx(1.5, rel=1e-3)
+    assert oscillation.largest_terminal_voltage(nodes, pairs[::-1])[0] == value
+    assert oscillation.largest_terminal_voltage(nodes, [("ct", "tank_p")])[0] == pytest.approx(1.5, rel=1e-3)
     with pytest.raises(KeyError):
-        measure.largest_terminal_voltage(nodes, [("tank_p", "drain")])
+        oscillation.largest_terminal_voltage(nodes, [("tank_p", "drain")])
     with pytest.raises(ValueError):
-        measure.largest_terminal_voltage(nodes, [])
+        oscillation.largest_terminal_voltage(nodes, [])
 
 
 # tuning
@@ -264,7 +264,7 @@ def band(order=1, tune_sign=1, gap_after=3, swings=None):
 
 
 def test_tuning_figures():
-    result = measure.tuning_figures(band())
+    result = oscillation.tuning_figures(band())
     assert result["f_high_mhz"] == pytest.approx(5520)
     assert result["f_low_mhz"] == pytest.approx(5400 - 560 - 50)
     assert result["overlap_mhz"] == pytest.approx(-10)
@@ -273,25 +273,25 @@ def test_tuning_figures():
 
 @pytest.mark.parametrize("order, tune_sign", [(1, 1), (-1, 1), (1, -1), (-1, -1)])
 def test_overlap_in_either_order(order, tune_sign):
-    assert measure.tuning_figures(band(order, tune_sign))["overlap_mhz"] == pytest.approx(-10)
+    assert oscillation.tuning_figures(band(order, tune_sign))["overlap_mhz"] == pytest.approx(-10)
 
 
 @pytest.mark.parametrize("gap_after", [0, 6])
 def test_worst_overlap_first_and_last(gap_after):
-    assert measure.tuning_figures(band(gap_after=gap_after))["overlap_mhz"] == pytest.approx(-10)
-    assert measure.tuning_figures(band(gap_after=7))["overlap_mhz"] == pytest.approx(40)
+    assert oscillation.tuning_figures(band(gap_after=gap_after))["overlap_mhz"] == pytest.approx(-10)
+    assert oscillation.tuning_figures(band(gap_after=7))["overlap_mhz"] == pytest.approx(40)
 
 
 @pytest.mark.parametrize("corner", [(0, 0.2), (7, 1.0), (3, 1.0)])
 def test_least_swing(corner):
     swings = {corner: 1.1, (5, 0.2): 1.3}
-    assert measure.tuning_figures(band(swings=swings))["swing_min_vpp"] == pytest.approx(1.1)
+    assert oscillation.tuning_figures(band(swings=swings))["swing_min_vpp"] == pytest.approx(1.1)
 
 
 def test_mid_point_is_not_a_band_edge():
     table = band()
     table[(4, 0.6)] = (4000e6, 0.1)
-    result = measure.tuning_figures(table)
+    result = oscillation.tuning_figures(table)
     assert result["f_mid_mhz"] == pytest.approx(4000)
     assert result["f_low_mhz"] == pytest.approx(4790)
     assert result["swing_min_vpp"] == pytest.approx(4.0)
@@ -301,11 +301,11 @@ def test_tuning_missing_or_bad_run():
     table = band()
     del table[(6, 1.0)]
     with pytest.raises(KeyError):
-        measure.tuning_figures(table)
+        oscillation.tuning_figures(table)
     table = band()
     table[(2, 0.2)] = (float("nan"), 4.0)
     with pytest.raises(ValueError):
-        measure.tuning_figures(table)
+        oscillation.tuning_figures(table)
 
 
 # command line
@@ -317,7 +317,7 @@ def test_wake_command(tmp_path, monkeypatch, capsys):
     save(tmp_path / "wake.txt", {"time": time, "v(tank_p)": 1.2 + signal / 2,
                                  "v(tank_n)": 1.2 - signal / 2, "v(core_pd)": core_pd})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["wake", "wake.txt", "--release-signal", "core_pd",
+    assert oscillation.main(["wake", "wake.txt", "--release-signal", "core_pd",
                          "--pair", "tank_p:tank_n", "--pair", "tank_p:0"]) == 0
     result = figures(capsys.readouterr().out)
     assert abs(result["t_wake_ns"] - tau * np.log(10) * 1e9) < 0.2
@@ -328,25 +328,25 @@ def test_wake_command_not_settled(tmp_path, capsys):
     time, _ = wake_signal(lambda t: 0 * t)
     save(tmp_path / "wake.txt", {"time": time, "v(tank_p)": np.full_like(time, 1.2),
                                  "v(tank_n)": np.full_like(time, 1.2)})
-    assert measure.main(["wake", str(tmp_path / "wake.txt"), "--release", str(RELEASE)]) == 0
+    assert oscillation.main(["wake", str(tmp_path / "wake.txt"), "--release", str(RELEASE)]) == 0
     captured = capsys.readouterr()
     assert figures(captured.out)["t_wake_ns"] == pytest.approx(100, rel=1e-3)
     assert "not settled" in captured.err
 
 
 def test_command_fails_on_bad_input(tmp_path, capsys):
-    assert measure.main(["wake", str(tmp_path / "absent.txt"), "--release", "30e-9"]) != 0
+    assert oscillation.main(["wake", str(tmp_path / "absent.txt"), "--release", "30e-9"]) != 0
     (tmp_path / "short.txt").write_text("time v(tank_p) v(tank_n)\n0 0 0\n1e-9 1 -1\n")
-    assert measure.main(["wake", str(tmp_path / "short.txt"), "--release", "0.5e-9"]) != 0
-    assert measure.main(["wake", str(tmp_path / "short.txt")]) != 0
-    assert measure.main(["vmax", str(tmp_path / "short.txt"), "--pair", "tank_p"]) != 0
+    assert oscillation.main(["wake", str(tmp_path / "short.txt"), "--release", "0.5e-9"]) != 0
+    assert oscillation.main(["wake", str(tmp_path / "short.txt")]) != 0
+    assert oscillation.main(["vmax", str(tmp_path / "short.txt"), "--pair", "tank_p"]) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err.count("model.measure") == 4
+    assert captured.err.count("measure.oscillation") == 4
 
 
 def test_module_entry_point(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "model.measure", "freq", str(tmp_path / "absent.txt")],
+    done = subprocess.run([sys.executable, "-m", "measure.oscillation", "freq", str(tmp_path / "absent.txt")],
                           capture_output=True, text=True)
     assert done.returncode != 0 and "absent.txt" in done.stderr and done.stdout == ""
 
@@ -358,19 +358,19 @@ def test_tuning_command(tmp_path, capsys):
         signal = swing / 2 * np.sin(2 * np.pi * frequency * time)
         save(tmp_path / f"tune_{code}_{tune:.1f}.txt",
              {"time": time, "v(tank_p)": 0.6 + signal / 2, "v(tank_n)": 0.6 - signal / 2})
-    assert measure.main(["tuning", str(tmp_path / "tune_{code}_{tune}.txt"), "--window", "2e-9"]) == 0
+    assert oscillation.main(["tuning", str(tmp_path / "tune_{code}_{tune}.txt"), "--window", "2e-9"]) == 0
     result = figures(capsys.readouterr().out)
     assert list(result) == ["f_low_mhz", "f_high_mhz", "overlap_mhz", "swing_min_vpp", "f_mid_mhz"]
     assert result["overlap_mhz"] == pytest.approx(-10, abs=0.1)
     assert result["swing_min_vpp"] == pytest.approx(1.4, rel=1e-3)
     assert result["f_mid_mhz"] == pytest.approx(4990, rel=1e-5)
     (tmp_path / "tune_5_1.0.txt").unlink()
-    assert measure.main(["tuning", str(tmp_path / "tune_{code}_{tune}.txt"), "--window", "2e-9"]) != 0
+    assert oscillation.main(["tuning", str(tmp_path / "tune_{code}_{tune}.txt"), "--window", "2e-9"]) != 0
 
 
 def test_vmax_command_named_figure(tmp_path, capsys):
     (tmp_path / "nodes.txt").write_text("time v(gate) v(rail)\n0 0.2 1.2\n1e-9 -0.3 1.1\n2e-9 0.9 1.2\n")
-    assert measure.main(["vmax", str(tmp_path / "nodes.txt"), "--name", "vgs_lv_max_v",
+    assert oscillation.main(["vmax", str(tmp_path / "nodes.txt"), "--name", "vgs_lv_max_v",
                          "--pair", "rail:gate", "--pair", "gate:0"]) == 0
     result = figures(capsys.readouterr().out)
     assert list(result) == ["vgs_lv_max_v"]
@@ -382,7 +382,7 @@ def test_step_command(tmp_path, monkeypatch, capsys):
     core_pd = np.where(time < RELEASE, 1.2, 0.0)
     save(tmp_path / "wake.txt", {"time": time, "v(vtune)": tune, "v(core_pd)": core_pd})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["step", "wake.txt", "--release-signal", "core_pd", "--signal", "vtune",
+    assert oscillation.main(["step", "wake.txt", "--release-signal", "core_pd", "--signal", "vtune",
                          "--average", str(1 / F0), "--name", "vtune_step_mv"]) == 0
     result = figures(capsys.readouterr().out)
     assert list(result) == ["vtune_step_mv"]
@@ -394,14 +394,14 @@ def test_step_command_fails_on_bad_input(tmp_path, capsys):
     core_pd = np.where(time < RELEASE, 1.2, 0.0)
     save(tmp_path / "wake.txt", {"time": time, "v(vtune)": tune, "v(core_pd)": core_pd})
     arguments = ["--release-signal", "core_pd", "--signal", "vtune"]
-    assert measure.main(["step", str(tmp_path / "wake.txt"), "--signal", "vtune"]) != 0
-    assert measure.main(["step", str(tmp_path / "wake.txt"), "--release-signal", "core_pd",
+    assert oscillation.main(["step", str(tmp_path / "wake.txt"), "--signal", "vtune"]) != 0
+    assert oscillation.main(["step", str(tmp_path / "wake.txt"), "--release-signal", "core_pd",
                          "--signal", "vtun"]) != 0
     lines = (tmp_path / "wake.txt").read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
-    assert measure.main(["step", str(tmp_path / "garbled.txt")] + arguments) != 0
-    assert measure.main(["step", str(tmp_path / "absent.txt")] + arguments) != 0
+    assert oscillation.main(["step", str(tmp_path / "garbled.txt")] + arguments) != 0
+    assert oscillation.main(["step", str(tmp_path / "absent.txt")] + arguments) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err.count("model.measure step") == 4
+    assert captured.err.count("measure.oscillation step") == 4

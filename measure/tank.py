@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from model import cli, waveforms
-from model.measure import cycle_swing, rising_crossings
+from measure import cli, waveforms
+from measure.oscillation import cycle_swing, rising_crossings
 
 
 def _impedance(frequency, impedance):
@@ -179,7 +179,7 @@ def _q(arguments):
 
 
 def _parser():
-    parser = argparse.ArgumentParser(prog="python3 -m model.tank")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.tank")
     commands = parser.add_subparsers(dest="command", required=True)
 
     ratio = commands.add_parser("ratio", help="w_ratio_codeN from a CM and a DM impedance file")
