@@ -12,9 +12,7 @@ and is printed apart.
 """
 
 import os
-import re
 import resource
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -22,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waveforms
+from measure.spice import BenchError, code_setting, control, macro, number, setting, simulate, spiceinit
 from measure.oscillation import cycle_swing, rising_crossings
 from measure.phase_noise import (BOLTZMANN, TWO_PI, Isf, coil_dbc, cross_spectra, cycle_average, dbc, flicker_terms,
                                isf_from_injections, white_terms)
@@ -39,19 +38,10 @@ COMMON_STEP = 3
 SETTLE = 6e-9
 OFFSET = 1e6
 TUNE_STEP = 0.1
-OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 CURRENTS = ("pp", "nn", "dd", "cc")
 GROUPS = (("pair", "xdut.xcore.xpair"), ("coil", "xdut.xcoil"), ("bank", "xdut.xcore.xbank"),
           ("varactors", "xdut.xcore.xvar"), ("buffer", "xdut.xbuf"), ("kick", "xdut.xkick"),
           ("header", "xdut.xhdr"))
-
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"not available or has zero length|unable to open|undefined parameter|"
-                     r"too (few|many) parameters|no convergence|no such plot", re.I)
-
-
-class BenchError(Exception):
-    pass
 
 
 def injection_times(crossing, period, count=POINTS, spacing=SPACING, repeat=1):
@@ -264,44 +254,6 @@ def device_shares(devices, total, tolerance=1e-3, blocks=None):
     return shares
 
 
-def _number(value):
-    return f"{value:.9e}"
-
-
-def _macro(root, header, netlist, code, tune, quiet_tune=False):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = [
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{root / "cells" / "hinco_analog.sp"}"',
-        f'.include "{root / "benches" / "loads" / "hinco_tspc_div2.sp"}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "vload vload 0 {vdd}",
-        "",
-        "* control pins from kit inverters, the macro held awake",
-        "vpdn pdn 0 {vdd}",
-        "vbe bein 0 0",
-    ]
-    lines += [f"vcd{bit} code{bit}n 0 {{vdd*{1 - value}}}" for bit, value in enumerate(bits)]
-    lines += [
-        "xipd core_pd pdn vdd 0 sg13g2_inv_1",
-        "xibp buf_pd pdn vdd 0 sg13g2_inv_1",
-        "xibe buf_en bein vdd 0 sg13g2_inv_1",
-        "xik kick pdn vdd 0 sg13g2_inv_1",
-    ]
-    lines += [f"xic{bit} code{bit} code{bit}n vdd 0 sg13g2_inv_1" for bit in range(3)]
-    lines += [
-        f"vtune tune_src 0 {tune:g}",
-        "rtune tune_src vtune 1k" + (" noisy=0" if quiet_tune else ""),
-        "",
-        "xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n hinco_analog",
-        "xldp out_p div_p vload 0 hinco_tspc_div2",
-        "xldn out_n div_n vload 0 hinco_tspc_div2",
-    ]
-    return lines
-
-
 def _preset(tune):
     # a difference near v_peak / q starts the coils with about the settled energy as current, and
     # the larger preset of the tuning bench pumps the bank's side nodes, whose slow return then
@@ -310,20 +262,16 @@ def _preset(tune):
             f".ic v(xdut.tank_p)={{0.9*vdd+0.09}} v(xdut.tank_n)={{0.9*vdd-0.09}} v(vtune)={tune:g}"]
 
 
-def _control(commands):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end", ""]
-
-
 def settle_deck(macro, tune, name="settle"):
     lines = ["hinco pnoise: settled cycle from a preset oscillation", *macro, *_preset(tune)]
-    lines += _control(["save xdut.tank_p xdut.tank_n xdut.ct",
-                       f"tran 2p {_number(SETTLE)} 0 2p",
+    lines += control(["save xdut.tank_p xdut.tank_n xdut.ct",
+                       f"tran 2p {number(SETTLE)} 0 2p",
                        f"wrdata {name}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.ct)"])
     return "\n".join(lines)
 
 
 def _pwl(name, plus, minus, corners):
-    return [f"{name} {plus} {minus} pwl("] + [f"+ {_number(moment)} {_number(current)}" for moment, current in corners] + ["+ )"]
+    return [f"{name} {plus} {minus} pwl("] + [f"+ {number(moment)} {number(current)}" for moment, current in corners] + ["+ )"]
 
 
 def isf_deck(macro, tune, differential, common, stop, name):
@@ -333,8 +281,8 @@ def isf_deck(macro, tune, differential, common, stop, name):
     lines += ["", "* common-mode pulses from ground into both sides"]
     lines += _pwl("iinjp", "0", "xdut.tank_p", common)
     lines += _pwl("iinjn", "0", "xdut.tank_n", common)
-    lines += _control(["save xdut.tank_p xdut.tank_n",
-                       f"tran 2p {_number(stop)} 0 2p",
+    lines += control(["save xdut.tank_p xdut.tank_n",
+                       f"tran 2p {number(stop)} 0 2p",
                        f"wrdata {name}.txt v(xdut.tank_p) v(xdut.tank_n)"])
     return "\n".join(lines)
 
@@ -357,7 +305,7 @@ def noise_deck(macro, frequency, bias, zero):
              "* lone coil for its differential inductance and loss",
              "xlm lm_p lm_n 0 hinco_coils",
              "vlm lm_p lm_n dc 0 ac 1"]
-    commands = [f"ac lin 3 {_number(frequency)} {_number(2 * frequency)}", "wrdata coil.txt i(vlm)", "set filetype=ascii"]
+    commands = [f"ac lin 3 {number(frequency)} {number(2 * frequency)}", "wrdata coil.txt i(vlm)", "set filetype=ascii"]
     plot = 1
     for k in range(len(bias["tank_p"])):
         commands += [f"alter vsense_p dc = {bias['tank_p'][k]:.6f}",
@@ -366,7 +314,7 @@ def noise_deck(macro, frequency, bias, zero):
         for current in CURRENTS:
             # every noise run adds a spectrum plot and then an integrated one
             summary = " 1" if k == zero else ""
-            commands += [f"noise v({current}) vsense_p lin 2 {_number(OFFSET)} {_number(frequency)}{summary}",
+            commands += [f"noise v({current}) vsense_p lin 2 {number(OFFSET)} {number(frequency)}{summary}",
                          f"setplot noise{plot}",
                          f"wrdata noise_{k:02d}_{current}.txt onoise_spectrum"]
             if k == zero:
@@ -378,47 +326,11 @@ def noise_deck(macro, frequency, bias, zero):
                  f"alter vsense_n dc = {bias['tank_n'][zero]:.6f}",
                  f"alter vbias_c dc = {bias['ct'][zero]:.6f}",
                  "alter rtune noisy = 1",
-                 f"noise v(vtune) vsense_p lin 2 {_number(OFFSET)} {_number(frequency)} 1",
+                 f"noise v(vtune) vsense_p lin 2 {number(OFFSET)} {number(frequency)} 1",
                  f"setplot noise{plot}",
                  "write devices_tune.raw"]
-    lines += _control(commands)
+    lines += control(commands)
     return "\n".join(lines)
-
-
-def _simulate(folder, name, deck, products):
-    for product in products:
-        (folder / product).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    problems = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or problems:
-        cause = problems[0] if problems else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice {name}: {cause[:200]} (see {log})")
-    missing = [product for product in products if not (folder / product).exists()]
-    if missing:
-        raise BenchError(f"ngspice {name} wrote no {', '.join(missing)} (see {log})")
-
-
-def _spiceinit(folder):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}.osdi" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def _setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def _code():
-    value = float(_setting("SIGNOFF_CODE"))
-    if value != int(value) or not 0 <= value <= 7:
-        raise BenchError(f"SIGNOFF_CODE {value:g} is not a bank code from 0 to 7")
-    return int(value)
 
 
 def _note(text):
@@ -469,23 +381,23 @@ def _shares(folder, current, row, prefix, blocks):
 
 def run():
     root = Path.cwd()
-    folder = Path(_setting("SIGNOFF_DIR"))
-    header, netlist = _setting("SIGNOFF_HEADER"), _setting("SIGNOFF_NETLIST")
-    code, tune = _code(), float(_setting("SIGNOFF_VTUNE"))
-    temperature = float(_setting("SIGNOFF_TEMP"))
+    folder = Path(setting("SIGNOFF_DIR"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    code, tune = code_setting(), float(setting("SIGNOFF_VTUNE"))
+    temperature = float(setting("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
-    _spiceinit(folder)
-    macro = _macro(root, header, netlist, code, tune)
+    spiceinit(folder)
+    awake = macro(root, header, netlist, code, tune)
     started = clock.monotonic()
     _note(f"phase noise estimate at code {code}, tune {tune:g} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           "from .noise at bias points weighted by differential and common-mode ISFs from charge injections")
 
     # settled cycle, and a second one at a higher tune voltage for K_vco
-    _simulate(folder, "settle", settle_deck(macro, tune), ["settle.txt"])
+    simulate(folder, "settle", settle_deck(awake, tune), ["settle.txt"])
     settled, late, frequency, peak = _settled(folder, "settle")
     # step towards the middle of the 0.2 to 1.0 V range, so K_vco is read inside it
     raised = tune + TUNE_STEP if tune + TUNE_STEP <= 1.0 + 1e-9 else tune - TUNE_STEP
-    _simulate(folder, "settle_tune", settle_deck(_macro(root, header, netlist, code, raised), raised, "settle_tune"),
+    simulate(folder, "settle_tune", settle_deck(macro(root, header, netlist, code, raised), raised, "settle_tune"),
               ["settle_tune.txt"])
     _, _, frequency_raised, _ = _settled(folder, "settle_tune")
     kvco = (frequency_raised - frequency) / (raised - tune)
@@ -500,10 +412,10 @@ def run():
     zero = int(np.argmin(np.abs(bias["tank_p"] - bias["tank_n"])))
 
     # noise at the bias points, the coil, and the tune pin
-    quiet = _macro(root, header, netlist, code, tune, quiet_tune=True)
+    quiet = macro(root, header, netlist, code, tune, quiet_tune=True)
     products = ["coil.txt", "devices_tune.raw"] + [f"devices_{current}.raw" for current in CURRENTS]
     products += [f"noise_{k:02d}_{current}.txt" for k in range(POINTS) for current in CURRENTS]
-    _simulate(folder, "noise", noise_deck(quiet, frequency, bias, zero), products)
+    simulate(folder, "noise", noise_deck(quiet, frequency, bias, zero), products)
     coil = waveforms.read_waveforms(folder / "coil.txt", required=("i(vlm)",))
     if not np.isclose(coil[coil.scale][0], frequency):
         raise BenchError("coil.txt is not at the carrier frequency")
@@ -532,7 +444,7 @@ def run():
     for name, sign in (("isf_plus", 1), ("isf_minus", -1)):
         differential = triangle_pwl(moments[0::2], sign * charge, WIDTH)
         common_mode = triangle_pwl(moments[1::2], sign * COMMON_STEP * charge, WIDTH)
-        _simulate(folder, name, isf_deck(macro, tune, differential, common_mode, stop, name), [f"{name}.txt"])
+        simulate(folder, name, isf_deck(awake, tune, differential, common_mode, stop, name), [f"{name}.txt"])
         perturbed = waveforms.read_waveforms(folder / f"{name}.txt", required=("xdut.tank_p", "xdut.tank_n"))
         runs[name] = isf_from_injections(perturbed[perturbed.scale],
                                          perturbed["xdut.tank_p"] - perturbed["xdut.tank_n"],

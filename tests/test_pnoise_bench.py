@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import pnoise_bench
+from measure import pnoise_bench, spice
 from measure.phase_noise import Isf
 
 TWO_PI = 2 * np.pi
@@ -240,18 +240,18 @@ def test_garbled_raw_file_fails(tmp_path, case):
 # decks
 
 def test_code_bits_reach_the_pins():
-    lines = pnoise_bench._macro(Path("/project"), "header.spice", "cells.spice", 5, 0.2)
+    lines = spice.macro(Path("/project"), "header.spice", "cells.spice", 5, 0.2)
     assert "vcd0 code0n 0 {vdd*0}" in lines
     assert "vcd1 code1n 0 {vdd*1}" in lines
     assert "vcd2 code2n 0 {vdd*0}" in lines
     assert "vtune tune_src 0 0.2" in lines
     assert "rtune tune_src vtune 1k" in lines
-    assert "rtune tune_src vtune 1k noisy=0" in pnoise_bench._macro(Path("/p"), "h", "c", 5, 0.2, quiet_tune=True)
+    assert "rtune tune_src vtune 1k noisy=0" in spice.macro(Path("/p"), "h", "c", 5, 0.2, quiet_tune=True)
 
 
 def test_noise_deck_frees_the_centre_tap():
     bias = {"tank_p": np.array([1.5, 0.7]), "tank_n": np.array([0.7, 1.5]), "ct": np.array([1.08, 1.07])}
-    macro = pnoise_bench._macro(Path("/p"), "h", "c", 4, 0.6, quiet_tune=True)
+    macro = spice.macro(Path("/p"), "h", "c", 4, 0.6, quiet_tune=True)
     deck = pnoise_bench.noise_deck(macro, 4.9e9, bias, 1).splitlines()
     assert not any(line.startswith("vsense_c") for line in deck)
     assert "lbias_c bias_c xdut.ct 1e6" in deck and "alter vbias_c dc = 1.070000" in deck
