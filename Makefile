@@ -29,6 +29,11 @@ $(SEQ)/hinco_seq_gates.v: flow/hinco_seq_synth.tcl rtl/hinco_seq.sv
 $(SEQ)/hinco_seq_gates.sp: flow/gates_to_spice.py $(SEQ)/hinco_seq_gates.v
 	python3 flow/gates_to_spice.py $(SEQ)/hinco_seq_gates.v $@
 
+# the sequencer placed and routed by the kit's OpenROAD flow in build/flow, and its slacks
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py
+
 # the core's GDS from the kit's PCells
 layout: build/layout/hinco_core.gds
 
@@ -68,3 +73,10 @@ overlap-mismatch: all
 
 clean:
 	rm -rf build
+
+# the datasheet's tables and plots from the build folder of a complete make test (ROOT is that project root)
+.PHONY: datasheet
+datasheet:
+	@test -n "$(ROOT)" -a -n "$(RUN)" || { echo 'usage: make datasheet ROOT=CLONE RUN="the CI run of COMMIT"'; exit 1; }
+	python3 doc/make_datasheet_plots.py --root $(ROOT)
+	python3 doc/make_datasheet.py --root $(ROOT) --run "$(RUN)"

@@ -1,4 +1,4 @@
-"""Pieces shared by the generators of the design notes."""
+"""Pieces shared by the generators of the design notes, the README and the datasheet."""
 import re
 import subprocess
 import sys
@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NOTES = ROOT / "doc/design_notes.md"
 CONFIG = "signoff/hinco.toml"
 SUMMARY = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e+]+)*): (.*)$")
+LOGGED = re.compile(r"^([a-z]\w*) = (.*)$")
 
 
 def command(bench, corner, *options, config=CONFIG, samples=0):
@@ -48,6 +49,29 @@ def sim(bench, corner, *options, config=CONFIG):
         found[point] = values
     if not found:
         sys.exit(f"{' '.join(run)} failed:\n{done.stdout}\n{done.stderr}")
+    return found
+
+
+def logged(path, names=()):
+    """Figures that a bench printed into a run log as 'name = number'.
+
+    A missing log or name, or a figure line whose value is not a number, stops the generator.
+    """
+    path = Path(path)
+    if not path.exists():
+        sys.exit(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LOGGED.match(line.strip())
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            sys.exit(f"{path}: unread figure line '{line.strip()}'")
+    missing = [name for name in names if name not in found]
+    if missing:
+        sys.exit(f"{path} holds no {', '.join(missing)}")
     return found
 
 

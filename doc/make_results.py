@@ -183,20 +183,24 @@ def times(root, run):
             f"All runs together: {total:.0f} s.\n\n" + "\n".join(lines))
 
 
+def verdicts(root):
+    """The run's verdict on each configuration, as 'SIGNOFF OPEN for signoff/hinco.toml'."""
+    found = []
+    for config in CONFIGS:
+        report = root / "build/signoff" / config / "report.json"
+        if not report.exists():
+            sys.exit(f"{report} is missing")
+        found.append(f"SIGNOFF {json.loads(report.read_text()).get('verdict')} for signoff/{config}.toml")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--root", type=Path, required=True, help="project root in which make test ran")
     parser.add_argument("--run", required=True, help="the run, as the README names it")
     arguments = parser.parse_args()
 
-    verdicts = []
-    for config in CONFIGS:
-        report = arguments.root / "build/signoff" / config / "report.json"
-        if not report.exists():
-            sys.exit(f"{report} is missing")
-        verdicts.append(f"SIGNOFF {json.loads(report.read_text()).get('verdict')} for signoff/{config}.toml")
-
-    run = f"{arguments.run} ({', '.join(verdicts)})"
+    run = f"{arguments.run} ({', '.join(verdicts(arguments.root))})"
     write_section("results", results(arguments.root, run), README)
     write_section("bench times", times(arguments.root, run), README)
 

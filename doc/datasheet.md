@@ -1,0 +1,274 @@
+# HINCO datasheet
+
+HINCO is a 4.8 to 5.2 GHz LC VCO hard macro on IHP SG13G2 for the local oscillator of a duty-cycled radio. It wakes
+from power-down to a settled amplitude and frequency within the specification's 40 ns, so the radio can sleep
+between packets. A tail-less sg13_hv cross-coupled NMOS pair drives a pair of coupled coils, a 3-bit cmim bank
+selects the band and an inversion-mode MOS varactor pair tunes within it. A PMOS header gates the coils' centre tap,
+an NMOS kick starts the oscillation on release, and a self-biased inverter buffer on each tank side drives a divider
+input. A sequencer clocked by the reference runs the wake-up.
+
+Only the core (the pair, the bank with its drivers, the varactors and the tune pin's decoupling) is drawn. It
+measures 95.4 x 170.9 um (design notes, Drawn core). The coils are a lumped model, the header, kick and buffer are
+schematics, and the sequencer is RTL with a synthesised gate netlist. Every figure below therefore comes from
+benches that hold the core as Magic's extraction of its layout and every other block as its schematic, unless it is
+marked otherwise.
+
+```
+                +---------------------------------------------------------------+
+ vdd ---------->| hinco_header (lv pmos) --- ct --- hinco_coils (L1, L2, k)     |
+ vss ---------->|                      tank_p ------------------ tank_n         |
+ code0..2 ----->|  hinco_core (drawn): pair, 3-bit bank, varactor pair         |
+ vtune -------->|                      (tune pin decoupled inside)              |
+                |  hinco_kick on tank_n                                         |
+                |  hinco_buffer: cmim divider, self-biased inverter, gated     |---> out_p
+                |                stage, one a side                              |---> out_n
+ ref_clk ------>|  hinco_seq: synchroniser, counter, clock gate                |
+ rst_n -------->|    core_pd to the header, buf_pd and buf_en to the buffer,   |---> ready
+ en ----------->|    kick to the kick                                           |
+ wait0..3 ----->|                                                               |
+                +---------------------------------------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | The macro's only supply, for the core header, the buffer, the bank drivers and the sequencer |
+| vss | ground | 0 V | Ground and substrate |
+| ref_clk | input | CMOS, 0 to vdd | Reference clock of the sequencer, which acts on its falling edges |
+| rst_n | input | CMOS, active low | Asynchronous reset of the sequencer to power-down |
+| en | input | CMOS, active high | Wake request, asynchronous to ref_clk. High wakes the macro, low returns it to power-down. |
+| wait0 to wait3 | input | CMOS, static | Wake-up wait N in reference cycles, wait0 the LSB. It is read on the release edge, and 0 acts as 1. |
+| code0 to code2 | input | CMOS, static | Bank code, code0 the LSB. Code 0 gives the highest band and code 7 the lowest. |
+| vtune | input | analog, 0.2 to 1.0 V | Fine tuning. The frequency rises with vtune. The pin is decoupled to vss inside the core by 8.1 pF (design notes, Wake-up). |
+| out_p | output | CMOS, 0 to vdd | Buffered tank_p at the oscillation frequency, for one divider input. It is held low until buf_en rises. |
+| out_n | output | CMOS, 0 to vdd | Buffered tank_n. It must carry the same load as out_p, so that the tank sees equal loads. |
+| ready | output | CMOS, 0 to vdd | Asserted with the buffer's enable once the programmed wait has passed after release |
+
+## Operating conditions
+
+| Condition | Min | Max | Unit |
+|---|---|---|---|
+| Supply vdd | 1.08 | 1.32 | V |
+| Temperature | -40 | 85 | C |
+| Tune voltage vtune | 0.2 | 1.0 | V |
+| Bank code | 0 | 7 | |
+| Wait N | 1 | 15 | reference cycles |
+
+The supply, temperature and tune ranges are the specification's. Every whole-circuit bench drives vtune through
+1 kOhm, the digital pins from kit inverters and ref_clk through 50 Ohm with 1 ns edges. Each output is loaded with a
+transistor-level TSPC divide-by-2 input on its own supply, so the power figures hold the macro's vdd alone. The
+sequencer has been simulated with a reference of 40 MHz (system bench, wait = 2) and 100 MHz (wake and pdown
+benches, wait = 4). No other reference frequency has been run.
+
+The coils are not part of the drawn macro. The benches use the coils' lumped model, which coils placed by an
+integrator must match:
+
+| Coil parameter | Value | Source |
+|---|---|---|
+| Differential inductance between tank_p and tank_n | 4.57 nH | design notes, Tank |
+| Coupling k | 0.299 | design notes, Choice of k |
+| Q in both modes | 12 | the specification |
+
+k places the common-mode resonance at twice the oscillation frequency at code 4 and tune 0.6 V (implicit
+common-mode resonance), and it was set on the extracted core.
+
+## Electrical characteristics
+
+<!-- electrical begin -->
+This section is generated by doc/make_datasheet.py from spec/values.csv of signoff/hinco.toml in the CI run of 046c757 (SIGNOFF OPEN for signoff/hinco.toml, SIGNOFF PASS for signoff/hinco_core.toml). Min and max are taken over every corner, code and tune point and mismatch sample of the row, with the place named beside them. Typ is the typical corner without mismatch, and where a row is judged at several code and tune points it is the worst of them, named beside it. "Extracted core" means that the core was Magic's extraction of the drawn layout and every other block its schematic.
+
+| Corner | Process | Supply (V) | Temperature (C) | Passives (res, cap, hbt) |
+|---|---|---|---|---|
+| typical | tt | 1.20 | 27 | typical |
+| slow_cold | ss | 1.08 | -40 | wcs |
+| fast_hot | ff | 1.32 | 85 | bcs |
+
+| Row | Parameter | Min | Typ | Max | Unit | Limit | Covers | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| band_low | Lowest frequency reached (highest code, tune 0.2 V) | 4536.9 (typical) | 4536.9 | 4564.0 (fast_hot) | MHz | at most 4800 | every corner | tuning | extracted core |
+| band_high | Highest frequency reached (code 0, tune 1.0 V) | 5321.7 (fast_hot) | 5424.9 | 5556.1 (slow_cold) | MHz | at least 5200 | every corner | tuning | extracted core |
+| code_overlap | Least overlap of the tuning ranges of adjacent codes | 61.75 (fast_hot) | 76.15 | 78.72 (slow_cold) | MHz | at least 0 | every corner | tuning | extracted core |
+| code_overlap_mismatch | Least overlap of adjacent codes, every mismatch sample | 75.45 (typical, sample 3) | n/a | 76.64 (typical, sample 6) | MHz | at least 0 | typical, 8 mismatch samples | tuning | extracted core |
+| swing | Least differential tank swing over codes and tune ends | 3.41 (slow_cold) | 4.35 | 5.10 (fast_hot) | Vpp | at least 1.2 | every corner | tuning | extracted core |
+| spread | Frequency at code 4 and tune 0.6 V, before band selection (reported) | 4855.3 (fast_hot) | 4877.7 | 4948.2 (slow_cold) | MHz | reported | every corner | tuning | extracted core |
+| wake, wake_fast | Header release to 90% of final amplitude with frequency within 0.5% of settled | 1.61 (fast_hot, code 0, vtune 0.2) | 2.68 (code 7, vtune 1.0) | 6.72 (slow_cold, code 7, vtune 0.2) | ns | at most 40, stretch at most 20 | every corner, 4 code and tune points | wake | extracted core |
+| wake_mismatch | Wake-up, every mismatch sample | 1.86 (typical, code 0, vtune 1.0, sample 8) | n/a | 2.89 (typical, code 7, vtune 1.0, sample 3) | ns | at most 40 | typical, 4 code and tune points, 8 mismatch samples | wake | extracted core |
+| stress | Largest voltage across any two terminals of any tank device, from release to steady state | 1.84 (slow_cold, code 7, vtune 0.2) | 2.51 (code 0, vtune 1.0) | 2.83 (fast_hot, code 0, vtune 1.0) | V | at most 3.3 | every corner, 4 code and tune points | wake | extracted core |
+| power_down_current | Supply current of the whole macro in power-down, from a transient | 1.00 | n/a | 1.00 | uA | at most 5 | fast_hot | pdown | extracted core |
+| active_power | Core plus buffer power after ready, code 4, tune 0.6 V | 4.64 | 4.64 | 4.64 | mW | at most 9 | typical | system | extracted core |
+| function_typical | Buffer output frequency after ready, code 4, tune 0.6 V | 4876.0 | 4876.0 | 4876.0 | MHz | 4800 to 5200 | typical | system | extracted core |
+| function | Divider output, doubled, against the tank frequency after ready | 0 (typical) | 0 | 0.000275 (slow_cold) | % | at most 0.5 | every corner | system | extracted core |
+| phase_noise, phase_noise_low | Phase noise at 1 MHz offset (estimate) | -118.1 (fast_hot, code 7, vtune 0.2) | -114.0 (code 0, vtune 1.0) | -114.0 (typical, code 0, vtune 1.0) | dBc/Hz | at most -104, stretch at most -110 | every corner, 4 code and tune points | pnoise | extracted core |
+| pushing | Frequency pushing at code 4, tune 0.6 V (reported) | -1204.1 (slow_cold) | -565.2 | -356.1 (fast_hot) | MHz/V | reported | every corner | pushing | extracted core |
+| buffer_startup | Buffer input bias within 10 mV of its final value after the header release | 5.62 (slow_cold) | 6.87 | 6.87 (typical) | ns | at most 40 | every corner | bufstart | schematic |
+| buffer_stability | Phase margin of the buffer's resistive feedback loop | 74.13 (slow_cold) | 78.44 | 86.93 (fast_hot) | deg | at least 60 | every corner | bufloop | schematic |
+| core_area | Area of the drawn core (reported) | n/a | 16303.9 | n/a | um2 | reported | the bounding box of hinco_core | hinco_core | drawn layout |
+| buffer_lv_stress | Largest gate-source voltage of the buffer's lv devices, from release to steady state | 1.24 (slow_cold, code 7, vtune 1.0) | 1.31 (code 7, vtune 0.2) | 1.40 (fast_hot, code 0, vtune 1.0) | V | at most 1.5 | every corner, 4 code and tune points | wake | extracted core |
+
+Rows with no value in that run, all on its pending list: model_agreement, sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold.
+<!-- electrical end -->
+
+## Frequency against tune voltage
+
+<!-- model plot begin -->
+The plot of frequency against tune voltage for every code at the three corners comes from the behavioural model.
+The model is not built in this release (see Open items), so the plot is not yet in this datasheet. The band edges,
+the code overlap and the spread at code 4 are in the electrical table, from the tuning bench on the extracted core.
+<!-- model plot end -->
+
+## Wake-up and the sequencer
+
+With en low the macro is in power-down. Both headers are off, buf_en and ready are low and out_p and out_n are held
+low. The sequencer's clock passes a kit AND gate that is enabled only while en, either synchroniser flop or a state
+other than power-down is high, so no flop toggles in power-down while ref_clk runs.
+
+en passes a two-flop synchroniser, and every flop takes the falling edge of the gated clock. On the third falling
+edge after en rises, core_pd and buf_pd fall, which releases both headers, and kick rises. That edge is the release.
+On the N-th falling edge after it, with N = max(wait, 1), buf_en and ready rise together and kick falls. The outputs
+stay low up to that edge, so the divider sees no edges while the oscillation settles.
+
+| Event | Falling edge of ref_clk | Outputs |
+|---|---|---|
+| en rises | first edge after it, into the first synchroniser flop | no change |
+| Release | third edge after en rises | core_pd and buf_pd low, kick high |
+| Ready | N-th edge after the release, N = max(wait, 1) | buf_en and ready high, kick low |
+| en falls | third edge after en falls | every output at its power-down level |
+| rst_n low | none, asynchronous | every output at its power-down level at once |
+
+The wait must cover the wake-up time, so N must be at least 40 ns times f_ref (4 at 100 MHz, 2 at 40 MHz). The rule
+takes the specification's wake-up limit rather than the simulated wake-up time, which is shorter at every corner.
+After en falls the macro keeps oscillating for two to three reference periods, until the third falling edge.
+
+<!-- wake begin -->
+This section is generated by doc/make_datasheet.py from the wake bench's figures (100 MHz reference, wait = 4) and the system bench's run logs in the CI run of 046c757 (SIGNOFF OPEN for signoff/hinco.toml, SIGNOFF PASS for signoff/hinco_core.toml), on the extracted core.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Wake-up at the slowest point (ns) | 2.68 (code 7, vtune 1.0) | 6.72 (code 7, vtune 0.2) | 2.19 (code 7, vtune 0.2) |
+| Release to ready, 40 MHz reference, wait = 2 (ns) | 49.91 | 49.89 | 49.92 |
+
+![Wake-up from release to ready](datasheet_wake.png)
+
+The plot is drawn by doc/make_datasheet_plots.py from the wake run at slow_cold, code 7, vtune 0.2, the slowest point of the run, on the extracted core. It runs from the fall of core_pd to the rise of buf_en, which rises with ready. The upper panel shows the differential tank voltage with the envelope of each cycle's swing, and the lower one each cycle's frequency with the 0.5% window about the settled value. The line marked wake is the bench's own figure.
+<!-- wake end -->
+
+## Power
+
+The power-down current in the electrical table is measured at fast_hot by the pdown bench, with the sequencer as
+its synthesised gate netlist at transistor level and the reference running at 100 MHz, so the logic's leakage and
+any clocked current are counted. Active power is read from vdd after ready and is split by the current of the core
+header.
+
+<!-- power begin -->
+This section is generated by doc/make_datasheet.py from the system bench's run logs in the CI run of 046c757 (SIGNOFF OPEN for signoff/hinco.toml, SIGNOFF PASS for signoff/hinco_core.toml), at code 4 and tune 0.6 V after ready, on the extracted core. The macro's power is read from vdd alone, because the divider loads have their own supply. The row active_power holds the typical corner only.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Active power from vdd (mW) | 4.64 | 3.52 | 6.00 |
+| Core, through its header (mW) | 3.94 | 2.98 | 5.07 |
+| Buffer, bank drivers and logic (mW) | 0.706 | 0.537 | 0.936 |
+| Output frequency (MHz) | 4876.0 | 4946.4 | 4853.3 |
+<!-- power end -->
+
+## Phase noise
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The pnoise bench weights the noise that `.noise` gives at 16 bias points along a settled cycle by a
+differential and a common-mode ISF, each from 16 charge injections, with the centre tap free in small signal
+(design notes, Phase noise). It simulates the 1 MHz offset alone. The noise of the source that drives vtune
+(1 kOhm in the benches) is kept out of the row and given apart, because it belongs to the loop that drives vtune.
+
+<!-- phase noise begin -->
+This section is generated by doc/make_datasheet.py from the pnoise bench's runs in the CI run of 046c757 (SIGNOFF OPEN for signoff/hinco.toml, SIGNOFF PASS for signoff/hinco_core.toml), on the extracted core, at the worst of the four code and tune points of each corner. The white and flicker parts are recomputed from each run's table of ISFs and noise at the bias points, and they add up to the printed figure. The differential, common-mode and cross parts add up in the same way.
+
+| Worst point | typical, code 0, vtune 1.0 | slow_cold, code 0, vtune 1.0 | fast_hot, code 0, vtune 1.0 |
+|---|---|---|---|
+| L(1 MHz), the row's figure (dBc/Hz) | -114.0 | -114.1 | -114.4 |
+| White part (dBc/Hz) | -116.4 | -116.1 | -116.9 |
+| Flicker part (dBc/Hz) | -117.7 | -118.4 | -118.0 |
+| Differential part (dBc/Hz) | -116.6 | -115.6 | -117.5 |
+| Common-mode part (dBc/Hz) | -114.0 | -114.1 | -114.5 |
+| Cross term, share of the total | -0.554 | -0.704 | -0.48 |
+| Coil's own loss alone (dBc/Hz) | -126.2 | -126.1 | -126.6 |
+| Estimate over the coil alone (dB) | 12.19 | 12.00 | 12.13 |
+| K_vco (MHz/V) | 276.8 | 258.3 | 252.0 |
+| Tune pin's 1 kOhm source, apart (dBc/Hz) | -122.0 | -123.7 | -122.0 |
+
+![Phase-noise estimate against offset](datasheet_phase_noise.png)
+
+The plot is drawn by doc/make_datasheet_plots.py from the pnoise run at typical, code 0, vtune 1.0, the worst point of the run, on the extracted core. Only the 1 MHz offset is simulated. The curve scales the white part as 1/f^2 and the flicker part as 1/f^3 from there, so it is an extrapolation of the estimate, not a simulated spectrum.
+<!-- phase noise end -->
+
+## Pushing
+
+Pushing is large because the varactors see V_ct - vtune and the centre tap V_ct follows the supply through the
+header (design notes, Pushing, and the design review, R-5). A rise of vdd acts on the varactors as a fall of vtune,
+so the frequency falls. Supply noise and ripple therefore reach the frequency through the pushing figure, and the
+loop that drives vtune must hold them. The table gives the supply rejection that a regulated centre tap would need
+to bring the pushing down to the design notes' example figure. The regulator's own noise would then set the
+common-mode part of the phase noise, which the header's flicker sets today.
+
+<!-- pushing begin -->
+This section is generated by doc/make_datasheet.py from the pushing bench's run logs in the CI run of 046c757 (SIGNOFF OPEN for signoff/hinco.toml, SIGNOFF PASS for signoff/hinco_core.toml), at code 4 and tune 0.6 V with vdd 50 mV either side of each corner's supply, on the extracted core. The last two lines are what a regulated centre tap would need for the pushing of the first line to fall to 100 MHz/V with the frequency per centre-tap volt unchanged.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Pushing (MHz/V) | -565.2 | -1204.1 | -356.1 |
+| Centre tap per supply volt (V/V) | 0.981 | 0.998 | 0.98 |
+| Frequency per centre-tap volt (MHz/V) | -576.3 | -1206.5 | -363.3 |
+| Centre tap per supply volt for 100 MHz/V (V/V) | 0.174 | 0.0829 | 0.275 |
+| Supply rejection of the centre tap for 100 MHz/V (dB) | 15.21 | 21.63 | 11.21 |
+<!-- pushing end -->
+
+## Device stress
+
+| Devices | Row | Limit of the row | Kit model maximum |
+|---|---|---|---|
+| hv devices on the tank (pair, bank switches, varactors, kick) | stress | 3.3 V across any two terminals (the specification) | VGS, VGD, VGB and VDS 3.0 V, VDB and VSB 1.6 V |
+| lv devices of the buffer | buffer_lv_stress | 1.5 V gate-source (project row) | 1.6 V between any two terminals |
+
+The largest simulated values are in the electrical table. The kit's model cards check their maxima only when their
+SOA switch is set, which it is not by default, so no run reports a violation of them. The design budgets the tank's
+hv devices to the 3.0 V of the model cards, below the specification's 3.3 V, and the buffer's lv gates to 1.5 V,
+below the model cards' 1.6 V.
+
+The same hv model cards list VDB and VSB maxima of 1.6 V. The pair's drains are the tank nodes and its bulk is vss,
+so its drain-to-bulk voltage reaches the drains' peak, near twice the centre-tap voltage (design notes, Centre tap,
+swing and power), which is above 1.6 V. The stress row holds the drain-to-bulk voltage to 3.3 V with every other
+terminal pair, and no bench reports it apart. The core header is an lv PMOS whose terminals are among the stress
+row's pairs, so they are held to 3.3 V and not to the lv devices' 1.6 V.
+
+## Open items
+
+<!-- open items begin -->
+This section is generated by doc/make_datasheet.py from signoff/pending and the reports in the CI run of 046c757 (SIGNOFF OPEN for signoff/hinco.toml, SIGNOFF PASS for signoff/hinco_core.toml).
+
+| Item | State in that run |
+|---|---|
+| hinco:spec:model_agreement | the behavioural model and its block-simulation bench are not built yet, so model.freq_error_pct has no bench |
+| hinco:spec:sequencer_bench | the self-checking sequencer bench around the model is not built yet |
+| hinco:spec:sequencer_reset | the Icarus reset test of the sequencer is not built yet |
+| hinco:spec:sequencer_routing | the sequencer's OpenROAD flow script is not built yet |
+| hinco:spec:sequencer_setup | the sequencer's OpenROAD flow script is not built yet |
+| hinco:spec:sequencer_hold | the sequencer's OpenROAD flow script is not built yet |
+| model | Python behavioural model (frequency against code and tune, amplitude, pushing, wake-up envelope) from block simulations at each corner |
+| fault_model | a second circuit fault, one that moves a figure of the model |
+| fault_logic | a planted fault in the sequencer |
+| crossing_band_low | mended with L_dm 4.57 nH: band_low 4771.5 MHz at ss, 1.08 V, -40 C with bcs passives and band_high 5226.2 MHz at ff, 1.32 V, 85 C with wcs passives (make crossings); not yet a row of signoff/hinco.toml, since a corner added there runs every row at it |
+| datasheet | the datasheet and its plots |
+
+Every check that failed in that run is on the list.
+<!-- open items end -->
+
+Beyond that list, the following has not been measured or is an estimate:
+
+- Phase noise is an estimate from `.noise` and measured ISFs, at 1 MHz offset only.
+- Mismatch is run in CI at typical only, with 8 samples for the code overlap and the wake-up. The code overlap of
+  32 samples at slow_cold was run once outside CI (design notes, Code overlap under mismatch).
+- The crossings of the specification's ranges (slow transistors with fast passives, fast transistors at low supply
+  and so on) were run once outside CI on 1ef581d, with every row of those benches met (design notes, Crossings).
+  They are not rows of CI.
+- The drain-to-bulk and source-to-bulk maxima of the hv model cards and the lv rating of the core header are not
+  held by any row (see Device stress).
+- The coils are a lumped model with the stated Q. No drawn inductor has been simulated.
