@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import waveforms
+from measure import netlist, waveforms
 from measure.spice import BenchError, code_setting, control, macro, number, setting, simulate, spiceinit
 from measure.oscillation import cycle_swing, rising_crossings
 from measure.phase_noise import (BOLTZMANN, TWO_PI, Isf, coil_dbc, cross_spectra, cycle_average, dbc, flicker_terms,
@@ -200,32 +200,17 @@ def instance_path(device):
     return rest if len(head) == 1 and rest.startswith("x") else device
 
 
-def core_blocks(netlist, core="hinco_core", path="xdut.xcore"):
+def core_blocks(path, core="hinco_core", prefix="xdut.xcore"):
     """Block of each device of a flat (extracted) core, from its connections: {instance path: group}.
 
-    A transistor gated from a tank node is the pair's, or a varactor's when its channel ends are on vtune.
-    Everything else in the core (switches, capacitors, resistors, drivers) is the bank's. A core that still
-    holds its blocks as subcircuits gives an empty map, and the instance prefixes apply.
+    A core that still holds its blocks as subcircuits gives an empty map, and
+    the instance prefixes apply.
     """
-    body, inside = [], False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", core]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and words and words[0][0] in "xX":
-            body.append(words)
-    if any(words[-1] in ("hinco_pair", "hinco_bank", "hinco_varactor") for words in body):
+    ports, body = netlist.subckt(path, core)
+    devices = [line.split() for line in body if line[0] in "xX"]
+    if any(words[-1] in netlist.BLOCKS for words in devices):
         return {}
-    blocks = {}
-    for words in body:
-        nets = [word for word in words[1:] if "=" not in word]
-        group = "bank"
-        if nets[-1].startswith("sg13_hv_nmos") and nets[1] in ("tank_p", "tank_n"):
-            group = "varactors" if nets[0] == nets[2] == "vtune" else "pair"
-        blocks[f"{path}.{words[0].lower()}"] = group
-    return blocks
+    return {f"{prefix}.{words[0].lower()}": netlist.group(words, ports) for words in devices}
 
 
 def device_shares(devices, total, tolerance=1e-3, blocks=None):

@@ -1,0 +1,470 @@
+"""The behavioural model's parameters from block runs, and the model against the transistors.
+
+Each block's large-signal admittance is the fundamental of its current with
+the tank's differential voltage held to a sine of the oscillation's
+amplitude. The blocks sit in a whole tank (coils, header, the core split into
+its pair, varactors, bank and wiring, buffer, kick and routing), each behind
+its own ammeters, and a floating source sets the differential voltage while
+the coils and header leave the common mode free. The common-mode swing at
+twice the frequency that the implicit common-mode resonance brings moves the
+pair's charge by about 3% of the tank's capacitance, so a drive of both tank
+nodes by ideal sines would miss it. The coils are read from an AC run and the
+kick's seed from one pulse into a held tank. The same bench then runs the
+whole analog macro at every code, tune 0.6 V, and at codes 0 and 7 at the
+tune ends, and compares the frequencies.
+"""
+import json
+import os
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from measure import netlist, waveforms
+from measure.oscillation import MID_POINT, TUNE_ENDS, settled_figures, tuning_figures
+from measure.spice import BenchError, control, number, setting, simulate, spiceinit
+from model import hinco
+
+DRIVE = 5e9
+PERIODS = 6
+FOURIER = 2
+AMPLITUDES = (0.05, 0.5, 1.0, 1.3, 1.6, 1.9, 2.2)
+# the supply runs serve pushing alone, at the settled amplitude
+UPPER = 3
+PRESET = 1.75
+BASE = (4, 0.6)
+SUPPLY_STEP = 0.05
+BLOCKS = ("pair", "varactors", "bank", "wiring", "buffer", "kick")
+CODE_POINTS = tuple((code, 0.6) for code in range(8)) + ((0, 0.2), (0, 1.0), (7, 0.2), (7, 1.0))
+TUNES = (0.2, 0.4, 0.6, 0.8, 1.0)
+RECORD_TUNES = tuple(np.round(np.arange(0.2, 1.001, 0.1), 3))
+SETTLE = 12e-9
+WINDOW = 4e-9
+TANK = ("tank_p", "tank_n", "ct")
+
+
+def _note(text):
+    print(f"model: {text}", file=sys.stderr)
+
+
+def fundamental(time, current, amplitude, frequency, cycles=FOURIER):
+    """Conductance and capacitance from the current under v = amplitude sin(w t), over the last whole cycles.
+
+    G is the in-phase part of the fundamental over the amplitude, C the
+    quadrature part over w times the amplitude. Also returns the mean current.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 4 or np.any(np.diff(time) <= 0):
+        raise ValueError("time and current must be one-dimensional, of one length and in rising time")
+    if not (amplitude > 0 and frequency > 0 and cycles >= 1):
+        raise ValueError("the amplitude, frequency and cycle count must be positive")
+    period = 1 / frequency
+    start = time[-1] - cycles * period
+    if start < time[0] - 1e-15:
+        raise ValueError(f"the run holds fewer than {cycles} cycles")
+    grid = np.linspace(start, time[-1], 200 * cycles + 1)
+    sampled = np.interp(grid, time, current)
+    omega = hinco.TWO_PI * frequency
+    span = grid[-1] - grid[0]
+    in_phase = 2 / span * np.trapezoid(sampled * np.sin(omega * grid), grid)
+    quadrature = 2 / span * np.trapezoid(sampled * np.cos(omega * grid), grid)
+    mean = np.trapezoid(sampled, grid) / span
+    return in_phase / amplitude, quadrature / (omega * amplitude), mean
+
+
+def routing(path):
+    """The macro's estimated wiring capacitors on the tank and centre-tap nets, as the words of their lines."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not (words[0][0] in "cC" or "cparasitic" in words[1:]):
+            continue
+        nets = netlist.nets(words)
+        if any(net in TANK for net in nets) and all(net in TANK or net == "vss" for net in nets):
+            found.append(words)
+    if not found:
+        raise BenchError(f"{path} holds no wiring on the tank nets")
+    return found
+
+
+def tank_instance(key, code, tune, amplitude, supply, wiring, frequency=DRIVE):
+    """One whole tank, its differential voltage forced, each block behind two ammeters named v<key>_<block>_p and _n."""
+    bits = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(3))
+    nodes = {"tank_p": f"{key}_p", "tank_n": f"{key}_n", "ct": f"{key}_ct", "vss": "0"}
+    lines = [f"* tank {key}: code {code}, tune {tune:g} V, {amplitude:.4f} V peak",
+             f"v{key}_tune {key}_tune 0 {tune:.6f}",
+             f"x{key}_hdr {supply} 0 {key}_ct lo hinco_header",
+             f"x{key}_coil {key}_p {key}_n {key}_ct hinco_coils",
+             f"v{key}_dm {key}_p {key}_n dc 0 sin(0 {amplitude:.6f} {number(frequency)})"]
+    for block in BLOCKS:
+        lines += [f"v{key}_{block}_p {key}_p {key}_{block}_p 0", f"v{key}_{block}_n {key}_n {key}_{block}_n 0"]
+    pins = {block: (f"{key}_{block}_p", f"{key}_{block}_n") for block in BLOCKS}
+    for block in ("pair", "varactors", "bank", "wiring"):
+        if block == "wiring" and not wiring["core"]:
+            continue
+        plus, minus = pins[block]
+        lines.append(f"x{key}_{block} {plus} {minus} {key}_tune {bits} {supply} 0 hinco_core_{block}")
+    plus, minus = pins["wiring"]
+    for words in wiring["routing"]:
+        local = {**nodes, "tank_p": plus, "tank_n": minus}
+        lines.append(" ".join([f"{words[0]}_{key}"] + [local.get(word, word) for word in words[1:]]))
+    plus, minus = pins["buffer"]
+    lines.append(f"x{key}_buf {plus} {minus} lo {supply} {key}_out_p {key}_out_n {supply} 0 hinco_buffer")
+    plus, minus = pins["kick"]
+    # in the macro the kick's own device is on tank_n and its matching one on tank_p
+    lines.append(f"x{key}_kick lo {minus} {plus} {supply} 0 hinco_kick")
+    return lines
+
+
+def tank_deck(title, includes, instances, supplies, stop, product):
+    lines = [f"hinco model: {title}", *includes, "", "vlow lo 0 0"]
+    lines += [f"vsupply_{name} {name} 0 {value:.6f}" for name, value in supplies.items()]
+    sources = []
+    for key, instance in instances:
+        lines += instance
+        sources += [f"v{key}_dm"] + [f"v{key}_{block}_{side}" for block in BLOCKS for side in ("p", "n")]
+    vectors = " ".join(f"i({source})" for source in sources)
+    centres = " ".join(f"v({key}_ct)" for key, _ in instances)
+    commands = [f"save {vectors} {centres}", f"tran 2p {number(stop)} 0 2p", f"wrdata {product} {vectors} {centres}"]
+    return "\n".join(lines + control(commands))
+
+
+def read_tank(path, key, amplitude, frequency=DRIVE):
+    """Each block's conductance, capacitance and mean current, and the tank's mean voltage, from one instance."""
+    names = [f"i(v{key}_{block}_{side})" for block in BLOCKS for side in ("p", "n")] + [f"v({key}_ct)"]
+    data = waveforms.read_waveforms(path, required=tuple(names))
+    time = data[data.scale]
+    found = {}
+    for block in BLOCKS:
+        # an ammeter's current runs from the tank node into the block
+        into_p, into_n = data[f"i(v{key}_{block}_p)"], data[f"i(v{key}_{block}_n)"]
+        conductance, capacitance, _ = fundamental(time, (into_p - into_n) / 2, amplitude, frequency)
+        _, _, drawn = fundamental(time, into_p + into_n, amplitude, frequency)
+        found[block] = (conductance, capacitance, drawn)
+    _, _, centre = fundamental(time, data[f"v({key}_ct)"], amplitude, frequency)
+    return found, centre
+
+
+def coil_deck(includes):
+    lines = ["hinco model: coils' differential admittance, centre tap held", *includes, "",
+             "xcoil lp ln 0 hinco_coils", "vcoil lp ln dc 0 ac 1"]
+    lines += control(["ac lin 61 3e9 7e9", "wrdata coil.txt i(vcoil)"])
+    return "\n".join(lines)
+
+
+def kick_deck(includes, centre):
+    lines = ["hinco model: the kick's pulse into a tank held at its centre voltage", *includes, "",
+             "vsupply vdd 0 {vdd}",
+             f"vtank tank 0 {centre:.6f}", f"vother other 0 {centre:.6f}",
+             "vfire_n fire_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)",
+             "xfire fire fire_n vdd 0 sg13g2_inv_1",
+             "xkick fire tank other vdd 0 hinco_kick"]
+    lines += control(["tran 1p 4n 0 1p", "wrdata kick.txt v(fire) i(vtank)"])
+    return "\n".join(lines)
+
+
+def oscillator_deck(includes, points):
+    lines = ["hinco model: the analog macro at each point, kicked from the awake operating point", *includes, "",
+             ".param c0=0 c1=0 c2=0 vt=0.6",
+             "vdd vdd 0 {vdd}", "vload vload 0 {vdd}", "vpdn pdn 0 {vdd}", "vbe bein 0 0",
+             "vcd0 code0n 0 {vdd*(1-c0)}", "vcd1 code1n 0 {vdd*(1-c1)}", "vcd2 code2n 0 {vdd*(1-c2)}",
+             "xipd core_pd pdn vdd 0 sg13g2_inv_1", "xibp buf_pd pdn vdd 0 sg13g2_inv_1",
+             "xibe buf_en bein vdd 0 sg13g2_inv_1",
+             "vki kick_in 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)", "xik kick kick_in vdd 0 sg13g2_inv_1",
+             "xic0 code0 code0n vdd 0 sg13g2_inv_1", "xic1 code1 code1n vdd 0 sg13g2_inv_1",
+             "xic2 code2 code2n vdd 0 sg13g2_inv_1",
+             "vtune tune_src 0 {vt}", "rtune tune_src vtune 1k",
+             "xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n hinco_analog",
+             "xldp out_p div_p vload 0 hinco_tspc_div2", "xldn out_n div_n vload 0 hinco_tspc_div2"]
+    commands = ["save xdut.tank_p xdut.tank_n"]
+    for code, tune in points:
+        commands += [f"alterparam c{bit}={(code >> bit) & 1}" for bit in range(3)]
+        commands += [f"alterparam vt={tune:g}", "reset", f"tran 2p {number(SETTLE)} {number(SETTLE - WINDOW - 1e-9)}",
+                     f"wrdata osc_{code}_{tune:g}.txt v(xdut.tank_p) v(xdut.tank_n)"]
+    return "\n".join(lines + control(commands))
+
+
+def coil_from(path):
+    data = waveforms.read_waveforms(path, required=("i(vcoil)",))
+    frequency = data[data.scale].real if np.iscomplexobj(data[data.scale]) else data[data.scale]
+    admittance = -data["i(vcoil)"]
+    if not np.iscomplexobj(admittance):
+        raise BenchError(f"{path} holds no complex admittance")
+    omega = hinco.TWO_PI * frequency
+    return hinco.Coil(frequency, -1 / (omega * admittance.imag), admittance.real)
+
+
+def kick_from(path, vdd):
+    data = waveforms.read_waveforms(path, required=("v(fire)", "i(vtank)"))
+    time = data[data.scale]
+    fire = data["v(fire)"]
+    rising = np.nonzero((fire[:-1] < vdd / 2) & (fire[1:] >= vdd / 2))[0]
+    if rising.size != 1:
+        raise BenchError(f"{path}: the kick pin rises {rising.size} times, not once")
+    k = rising[0]
+    edge = time[k] + (vdd / 2 - fire[k]) / (fire[k + 1] - fire[k]) * (time[k + 1] - time[k])
+    # current pulled out of the tank node by the kick, its displacement part at the edges included
+    pulled = data["i(vtank)"]
+    after = time > edge
+    charge = np.trapezoid(np.clip(pulled[after], 0, None), time[after])
+    if not charge > 0:
+        raise BenchError(f"{path}: the kick pulls no charge from the tank")
+    centroid = np.trapezoid(np.clip(pulled[after], 0, None) * time[after], time[after]) / charge
+    tail = time > time[-1] - 0.5e-9
+    if np.max(np.abs(pulled[tail])) > 0.01 * np.max(np.abs(pulled)):
+        raise BenchError(f"{path}: the kick still pulls current at the end of the run")
+    return hinco.Kick(charge, centroid - edge)
+
+
+def groups():
+    """The tank conditions (code, tune, supply name) of each deck."""
+    return {"base": [(BASE[0], BASE[1], "vdd")],
+            "codes": [(code, BASE[1], "vdd") for code in (0, 1, 2, 7)],
+            "tunes": [(BASE[0], tune, "vdd") for tune in TUNES if tune != BASE[1]],
+            "supply": [(BASE[0], BASE[1], "vdd_low"), (BASE[0], BASE[1], "vdd_high")]}
+
+
+def conditions(vdd, drives):
+    """Every tank instance, (key, code, tune, amplitude, supply name, drive frequency), grouped into decks."""
+    amplitudes = [vdd * ratio for ratio in AMPLITUDES]
+    found = {}
+    for name, points in groups().items():
+        steps = list(enumerate(amplitudes))[UPPER:] if name == "supply" else list(enumerate(amplitudes))
+        found[name] = [(f"t{name[0]}{index}_{step}", code, tune, amplitude, supply, drives[(code, tune, supply)])
+                       for index, (code, tune, supply) in enumerate(points) for step, amplitude in steps]
+    return found
+
+
+def preview(vdd):
+    """One instance of every condition at a preset amplitude, driven at DRIVE."""
+    points = [point for group in groups().values() for point in group]
+    return [(f"p{index}", code, tune, PRESET * vdd, supply, DRIVE) for index, (code, tune, supply) in enumerate(points)]
+
+
+def drive_frequencies(folder, vdd, coil):
+    """Each condition's oscillation frequency as the preview's capacitance gives it, the drive of its own runs.
+
+    The pair's charge follows the common-mode swing at twice the drive, which
+    the implicit common-mode resonance sets, so each condition is driven near
+    its own frequency rather than at one frequency for all.
+    """
+    found = {}
+    for key, code, tune, amplitude, supply, frequency in preview(vdd):
+        blocks, _ = read_tank(folder / "tanks_preview.txt", key, amplitude, frequency)
+        found[(code, tune, supply)] = hinco.resonance(coil, sum(value[1] for value in blocks.values()), frequency)
+    return found
+
+
+def supplies(vdd):
+    return {"vdd": vdd, "vdd_low": vdd - SUPPLY_STEP, "vdd_high": vdd + SUPPLY_STEP, "hi": vdd}
+
+
+def _tanks(folder, includes, vdd, wiring, name, points):
+    instances = [(key, tank_instance(key, code, tune, amplitude, supply, wiring, frequency))
+                 for key, code, tune, amplitude, supply, frequency in points]
+    stop = PERIODS / min(point[-1] for point in points)
+    product = f"tanks_{name}.txt"
+    simulate(folder, f"tanks_{name}", tank_deck(f"blocks in a tank with its differential voltage forced, {name}",
+                                                includes, instances, supplies(vdd), stop, product), [product])
+
+
+def simulate_blocks(folder, includes, vdd, wiring):
+    simulate(folder, "coil", coil_deck(includes), ["coil.txt"])
+    _tanks(folder, includes, vdd, wiring, "preview", preview(vdd))
+    drives = drive_frequencies(folder, vdd, coil_from(folder / "coil.txt"))
+    for name, points in conditions(vdd, drives).items():
+        _tanks(folder, includes, vdd, wiring, name, points)
+    simulate(folder, "kick", kick_deck(includes, vdd - 0.1), ["kick.txt"])
+
+
+def _curve(rows, block, with_current=False):
+    rows = sorted(rows, key=lambda row: row[0])
+    values = np.array([row[1][block] for row in rows])
+    return hinco.Curve([row[0] for row in rows], values[:, 0], values[:, 1], values[:, 2] if with_current else None)
+
+
+def ledger_from(folder, vdd, supply="vdd"):
+    """The model's ledger at one supply from the tank runs' files in the folder."""
+    coil = coil_from(folder / "coil.txt")
+    read = {}
+    for name, points in conditions(vdd, drive_frequencies(folder, vdd, coil)).items():
+        for key, code, tune, amplitude, level, frequency in points:
+            read[(code, tune, level, round(amplitude, 9))] = (amplitude, *read_tank(folder / f"tanks_{name}.txt", key,
+                                                                                   amplitude, frequency))
+
+    def rows(code, tune, level):
+        return [(amplitude, blocks, centre) for (c, t, s, _), (amplitude, blocks, centre) in read.items()
+                if c == code and t == tune and s == level]
+
+    base = rows(*BASE, supply)
+    if not base:
+        raise BenchError(f"no tank runs at {supply}")
+    base_pair = _curve(base, "pair", with_current=True)
+    axis = base_pair.amplitude
+
+    def sampled(curve):
+        values = np.array([curve.at(amplitude)[:2] for amplitude in axis])
+        return values[:, 0], values[:, 1]
+
+    def surface(block, points):
+        """The block over a code or tune axis, moved by what the supply does to it at the base point.
+
+        Away from the nominal supply only code 4 at the base tune was run, and
+        the other codes and tunes move with it.
+        """
+        here_g, here_c = sampled(_curve(base, block))
+        nominal_g, nominal_c = sampled(_curve(rows(*BASE, "vdd"), block))
+        found = [sampled(_curve(rows(code, tune, "vdd"), block)) for code, tune in points]
+        return ([g + here_g - nominal_g for g, _ in found], [c + here_c - nominal_c for _, c in found])
+
+    code_points = [(code, BASE[1]) for code in sorted({point[0] for point in groups()["codes"]} | {BASE[0]})]
+    tune_points = [(BASE[0], tune) for tune in TUNES]
+    pair = hinco.Pair(base_pair, hinco.Surface([code for code, _ in code_points], axis, *surface("pair", code_points)),
+                      hinco.Surface(TUNES, axis, *surface("pair", tune_points)))
+    varactors = hinco.Surface(TUNES, axis, *surface("varactors", tune_points))
+
+    # the bank from its units, each on minus every unit off
+    off_g, off_c = sampled(_curve(rows(0, BASE[1], "vdd"), "bank"))
+    units = []
+    for code in (1, 2, 4):
+        on_g, on_c = sampled(_curve(base if code == BASE[0] else rows(code, BASE[1], "vdd"), "bank"))
+        units.append(hinco.Curve(axis, on_g - off_g, on_c - off_c))
+    fixed = {block: _curve(base, block) for block in ("buffer", "kick", "wiring")}
+    centre = np.array([row[2] for row in sorted(base, key=lambda row: row[0])])
+    return hinco.Ledger(vdd=supplies(vdd)[supply], coil=coil, pair=pair, varactors=varactors,
+                        bank=hinco.Curve(axis, off_g, off_c), units=units, fixed=fixed, centre=centre,
+                        kick=kick_from(folder / "kick.txt", vdd))
+
+
+def records(ledger):
+    return {"tune": list(RECORD_TUNES),
+            "frequency": {str(code): [hinco.operating_point(ledger, code, tune).frequency for tune in RECORD_TUNES]
+                          for code in range(8)}}
+
+
+def transistor_runs(folder, includes):
+    simulate(folder, "oscillator", oscillator_deck(includes, CODE_POINTS),
+             [f"osc_{code}_{tune:g}.txt" for code, tune in CODE_POINTS])
+    measured = {}
+    for code, tune in CODE_POINTS:
+        data = waveforms.read_waveforms(folder / f"osc_{code}_{tune:g}.txt", required=("xdut.tank_p", "xdut.tank_n"))
+        frequency, swing = settled_figures(data[data.scale], data["xdut.tank_p"] - data["xdut.tank_n"], WINDOW)
+        if not swing > 0.1:
+            raise BenchError(f"the macro barely oscillates at code {code}, tune {tune:g} V ({swing:.3g} Vpp)")
+        measured[(code, tune)] = (frequency, swing)
+    return measured
+
+
+def errors(ledger, measured):
+    """Model against transistors at every point, in percent of the transistors' figure: {(code, tune): (df, dswing)}.
+
+    The model's swing is twice its fundamental amplitude, the transistors' the
+    peak-to-peak of the differential voltage.
+    """
+    found = {}
+    for (code, tune), (frequency, swing) in measured.items():
+        point = hinco.operating_point(ledger, code, tune)
+        found[(code, tune)] = (100 * (point.frequency / frequency - 1), 100 * (2 * point.amplitude / swing - 1), point)
+    return found
+
+
+def run():
+    root = Path.cwd()
+    folder = Path(setting("SIGNOFF_DIR"))
+    header, cells = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    vdd = float(setting("SIGNOFF_VDD"))
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    started = clock.monotonic()
+
+    # blocks in the tank
+    _, parts = netlist.split_core(cells)
+    (folder / "core_parts.spice").write_text("\n\n".join(parts.values()) + "\n")
+    includes = [f'.include "{header}"', f'.include "{cells}"', f'.include "{folder / "core_parts.spice"}"',
+                f'.include "{root / "cells" / "hinco_analog.sp"}"',
+                f'.include "{root / "benches" / "loads" / "hinco_tspc_div2.sp"}"']
+    wiring = {"core": "wiring" in parts, "routing": routing(root / "cells" / "hinco_analog.sp")}
+    simulate_blocks(folder, includes, vdd, wiring)
+    ledger = ledger_from(folder, vdd)
+    below, above = ledger_from(folder, vdd, "vdd_low"), ledger_from(folder, vdd, "vdd_high")
+    blocks_done = clock.monotonic()
+
+    # the model's own figures
+    band = {}
+    for code in range(8):
+        for tune in TUNE_ENDS:
+            point = hinco.operating_point(ledger, code, tune)
+            band[(code, tune)] = (point.frequency, 2 * point.amplitude)
+    mid = hinco.operating_point(ledger, *MID_POINT)
+    band[MID_POINT] = (mid.frequency, 2 * mid.amplitude)
+    band = tuning_figures(band)
+    push = hinco.pushing(below, above)
+    wakes = {(code, tune): hinco.wake_time(ledger, code, tune) for code in (0, 7) for tune in (0.2, 1.0)}
+    slowest = max(wakes, key=wakes.get)
+
+    # against the transistors
+    measured = transistor_runs(folder, includes)
+    compared = errors(ledger, measured)
+    worst = max(compared, key=lambda point: abs(compared[point][0]))
+    worst_swing = max(compared, key=lambda point: abs(compared[point][1]))
+
+    summary = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd,
+        "mid": {"frequency": mid.frequency, "amplitude": mid.amplitude, "centre": mid.centre, "current": mid.current,
+                "inductance": mid.inductance, "capacitance": mid.capacitance,
+                "parts": {name: {"conductance": g, "capacitance": c} for name, (g, c) in mid.parts.items()}},
+        "pushing_hz_per_v": push,
+        "kick": {"charge": ledger.kick.charge, "delay": ledger.kick.delay},
+        "wake": [{"code": code, "tune": tune, "seconds": value} for (code, tune), value in sorted(wakes.items())],
+        "compared": [{"code": code, "tune": tune, "model_hz": point.frequency, "transistor_hz": measured[(code, tune)][0],
+                      "model_swing": 2 * point.amplitude, "transistor_swing": measured[(code, tune)][1]}
+                     for (code, tune), (_, _, point) in sorted(compared.items())],
+        "records": records(ledger),
+    }
+    (folder / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ledger_text = ", ".join(f"{name} {c * 1e15:.1f} fF" for name, (_, c) in mid.parts.items())
+    _note(f"code 4, tune 0.6 V: f {mid.frequency / 1e6:.1f} MHz, {2 * mid.amplitude:.2f} Vpp, centre {mid.centre:.3f} V, "
+          f"pair current {mid.current * 1e3:.2f} mA, L_dm {mid.inductance * 1e9:.3f} nH, C {mid.capacitance * 1e15:.1f} fF "
+          f"({ledger_text}); kick {ledger.kick.charge * 1e15:.1f} fC at {ledger.kick.delay * 1e9:.2f} ns")
+    for (code, tune), (error, swing_error, point) in sorted(compared.items()):
+        _note(f"code {code} tune {tune:g} V: model {point.frequency / 1e6:.1f} MHz {2 * point.amplitude:.2f} Vpp, "
+              f"transistors {measured[(code, tune)][0] / 1e6:.1f} MHz {measured[(code, tune)][1]:.2f} Vpp, "
+              f"error {error:+.2f}% in f, {swing_error:+.1f}% in swing")
+    _note(f"block runs {blocks_done - started:.0f} s, all {clock.monotonic() - started:.0f} s, "
+          f"ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    figures = {
+        "freq_error_pct": abs(compared[worst][0]),
+        "freq_error_code": worst[0],
+        "freq_error_tune_v": worst[1],
+        "swing_error_pct": abs(compared[worst_swing][1]),
+        "f_low_mhz": band["f_low_mhz"],
+        "f_high_mhz": band["f_high_mhz"],
+        "overlap_mhz": band["overlap_mhz"],
+        "swing_min_vpp": band["swing_min_vpp"],
+        "f_mid_mhz": band["f_mid_mhz"],
+        "kpush_mhz_per_v": push / 1e6,
+        "t_wake_ns": wakes[slowest] * 1e9,
+    }
+    if not all(np.isfinite(list(figures.values()))):
+        raise BenchError("a figure is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, hinco.ModelError, OSError, ValueError, KeyError) as error:
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"model: {message}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

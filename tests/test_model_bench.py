@@ -1,0 +1,157 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model_bench, netlist, waveforms
+from measure.spice import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = 5e9
+OMEGA = 2 * np.pi * FREQUENCY
+
+
+def sine_current(conductance, capacitance, mean=0.0, amplitude=2.0, cycles=6, points=1200):
+    time = np.linspace(0, cycles / FREQUENCY, points)
+    current = amplitude * (conductance * np.sin(OMEGA * time) + capacitance * OMEGA * np.cos(OMEGA * time)) + mean
+    return time, current
+
+
+def test_fundamental_reads_conductance_capacitance_and_mean():
+    time, current = sine_current(-1.5e-3, 230e-15, mean=3e-3)
+    conductance, capacitance, mean = model_bench.fundamental(time, current, 2.0, FREQUENCY)
+    assert conductance == pytest.approx(-1.5e-3, rel=1e-3)
+    assert capacitance == pytest.approx(230e-15, rel=1e-3)
+    assert mean == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_fundamental_tells_an_inductive_current_by_its_sign():
+    time, current = sine_current(0.5e-3, -100e-15)
+    conductance, capacitance, _ = model_bench.fundamental(time, current, 2.0, FREQUENCY)
+    assert capacitance == pytest.approx(-100e-15, rel=1e-3)
+    assert conductance == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_fundamental_ignores_harmonics_and_scales_with_the_amplitude():
+    time, current = sine_current(1e-3, 200e-15, amplitude=1.0)
+    current = current + 1e-3 * np.sin(3 * OMEGA * time) + 2e-3 * np.cos(2 * OMEGA * time)
+    conductance, capacitance, _ = model_bench.fundamental(time, current, 1.0, FREQUENCY)
+    assert conductance == pytest.approx(1e-3, rel=1e-3)
+    assert capacitance == pytest.approx(200e-15, rel=1e-3)
+    half, _, _ = model_bench.fundamental(time, current, 2.0, FREQUENCY)
+    assert half == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_fundamental_refuses_a_short_or_garbled_run():
+    time, current = sine_current(1e-3, 200e-15, cycles=1)
+    with pytest.raises(ValueError, match="fewer"):
+        model_bench.fundamental(time, current, 2.0, FREQUENCY)
+    time, current = sine_current(1e-3, 200e-15)
+    with pytest.raises(ValueError):
+        model_bench.fundamental(time[::-1], current, 2.0, FREQUENCY)
+    with pytest.raises(ValueError):
+        model_bench.fundamental(time, current[:-1], 2.0, FREQUENCY)
+    with pytest.raises(ValueError):
+        model_bench.fundamental(time, current, 0.0, FREQUENCY)
+
+
+def test_split_core_puts_every_element_in_one_group():
+    ports, parts = netlist.split_core(CASES / "core_flat.sp")
+    assert ports[:3] == ["tank_p", "tank_n", "vtune"]
+    assert set(parts) == {"pair", "varactors", "bank", "wiring"}
+    assert "X2 " in parts["pair"] and "X3 " in parts["pair"]
+    assert "X4 " in parts["varactors"]
+    for name in ("X0 ", "X1 ", "X5 ", "X6 "):
+        assert name in parts["bank"]
+    assert "C0 tank_p vss" in parts["wiring"]
+    assert all(text.startswith(f".subckt hinco_core_{name} tank_p tank_n") for name, text in parts.items())
+
+
+def test_split_core_of_the_schematic_follows_its_blocks():
+    _, parts = netlist.split_core(ROOT / "cells" / "hinco_core.sp")
+    assert set(parts) == {"pair", "varactors", "bank"}
+    assert "hinco_varactor" in parts["varactors"] and "hinco_pair" in parts["pair"]
+
+
+def test_split_core_refuses_a_core_without_a_pair(tmp_path):
+    text = (CASES / "core_flat.sp").read_text().replace("X2 vss tank_p tank_n vss sg13_hv_nmos w=5u l=0.45u\n", "")
+    text = text.replace("X3 tank_p tank_n vss vss sg13_hv_nmos w=5u l=0.45u\n", "")
+    path = tmp_path / "core.sp"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="pair"):
+        netlist.split_core(path)
+    with pytest.raises(ValueError, match="no subcircuit"):
+        netlist.split_core(path, core="hinco_other")
+
+
+def test_routing_takes_the_wiring_capacitors_and_not_the_coils():
+    found = model_bench.routing(ROOT / "cells" / "hinco_analog.sp")
+    assert sorted(words[1] for words in found) == ["ct", "tank_n", "tank_p"]
+    assert all("cparasitic" in words for words in found)
+
+
+def write_table(path, columns):
+    with open(path, "w") as stream:
+        waveforms.write_table(stream, columns)
+
+
+def test_read_tank_reads_each_block_behind_its_ammeters(tmp_path):
+    time = np.linspace(0, 6 / FREQUENCY, 1500)
+    columns = {"time": time}
+    expected = {}
+    for index, block in enumerate(model_bench.BLOCKS):
+        conductance, capacitance = (index - 2) * 1e-4, (index + 1) * 10e-15
+        _, current = sine_current(conductance, capacitance, amplitude=2.0, cycles=6, points=1500)
+        # equal and opposite on the two sides, with a common mean drawn into both
+        columns[f"i(vt0_{block}_p)"] = current + 1e-3
+        columns[f"i(vt0_{block}_n)"] = -current + 1e-3
+        expected[block] = (conductance, capacitance)
+    columns["v(t0_ct)"] = 1.1 + 0.1 * np.cos(2 * OMEGA * time)
+    write_table(tmp_path / "tanks.txt", columns)
+    found, centre = model_bench.read_tank(tmp_path / "tanks.txt", "t0", 2.0)
+    assert centre == pytest.approx(1.1, rel=1e-3)
+    for block, (conductance, capacitance) in expected.items():
+        assert found[block][0] == pytest.approx(conductance, rel=1e-3, abs=1e-8)
+        assert found[block][1] == pytest.approx(capacitance, rel=1e-3)
+        assert found[block][2] == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_read_tank_refuses_a_missing_block(tmp_path):
+    time = np.linspace(0, 6 / FREQUENCY, 100)
+    write_table(tmp_path / "tanks.txt", {"time": time, "i(vt0_pair_p)": time, "i(vt0_pair_n)": time})
+    with pytest.raises(KeyError):
+        model_bench.read_tank(tmp_path / "tanks.txt", "t0", 2.0)
+
+
+def test_coil_from_reads_an_inductance_and_its_loss(tmp_path):
+    frequency = np.linspace(3e9, 7e9, 5)
+    admittance = 1e-3 + 1 / (1j * 2 * np.pi * frequency * 4.6e-9)
+    # ngspice writes a complex vector as two columns of one name, and the source's current is the coil's turned
+    lines = [" frequency i(vcoil) i(vcoil)"]
+    lines += [f" {f:.9e} {-y.real:.9e} {-y.imag:.9e}" for f, y in zip(frequency, admittance)]
+    (tmp_path / "coil.txt").write_text("\n".join(lines) + "\n")
+    coil = model_bench.coil_from(tmp_path / "coil.txt")
+    assert np.allclose(coil.inductance, 4.6e-9)
+    assert np.allclose(coil.conductance, 1e-3)
+
+
+def test_kick_from_reads_the_charge_and_its_moment(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    fire = np.where(time < 0.5e-9, 0.0, 1.2)
+    pulled = 4e-3 * np.clip(1 - np.abs(time - 1.3e-9) / 50e-12, 0, None)
+    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": fire, "i(vtank)": pulled})
+    kick = model_bench.kick_from(tmp_path / "kick.txt", 1.2)
+    assert kick.charge == pytest.approx(4e-3 * 50e-12, rel=1e-2)
+    assert kick.delay == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_kick_from_refuses_a_pulse_that_never_ends_or_no_edge(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    fire = np.where(time < 0.5e-9, 0.0, 1.2)
+    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": fire, "i(vtank)": np.where(time > 1e-9, 1e-3, 0.0)})
+    with pytest.raises(BenchError, match="end of the run"):
+        model_bench.kick_from(tmp_path / "kick.txt", 1.2)
+    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": 0 * time, "i(vtank)": 0 * time})
+    with pytest.raises(BenchError, match="rises 0 times"):
+        model_bench.kick_from(tmp_path / "kick.txt", 1.2)
