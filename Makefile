@@ -8,7 +8,7 @@ SEQ := build/seq
 # ngspice runs at once in the generators outside CI
 JOBS ?= 3
 
-.PHONY: all seq layout layout-plot test typical mode-sweep crossings overlap-mismatch clean
+.PHONY: all seq layout layout-plot test typical mode-sweep crossings overlap-mismatch model-check clean
 
 all: seq layout
 
@@ -70,6 +70,10 @@ crossings: all
 # least code overlap over 32 mismatch samples at slow_cold, outside CI, into the design notes
 overlap-mismatch: all
 	python3 doc/make_overlap_mismatch.py --jobs $(JOBS)
+
+# the model's pushing and wake-up against the transistor benches, and its wake-up across the supply, outside CI
+model-check: all
+	python3 doc/make_model_check.py --jobs $(JOBS) --commit "$$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

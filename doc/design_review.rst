@@ -8,7 +8,9 @@ read at review as a designer reads it (every cell's netlist, the benches and the
 bias points and ISF tables, a wake waveform and a per-device noise summary), which gave R-1 to R-6. The drawn core was
 read the same way (the layout script, the DRC and LVS reports, Magic's extracted netlist and its capacitance to
 each net, and the benches' runs on the extraction), which gave R-7 to R-11, and its runs at the crossings of the
-specification's ranges gave R-12. Each finding is
+specification's ranges gave R-12. The behavioural model, its bench and the sequencer's benches and flow were read
+the same way (the model's ledger against waveforms of the macro at typical and slow_cold, the block runs' currents,
+the flow's timing reports), which gave M-1 to M-8. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -211,3 +213,59 @@ kept here with the fix and the test or run that covers it in this release. A run
      - L_dm from 4.5 to 4.57 nH; the core's own row held to 166 fF for the new inductance.
      - ``make crossings`` of 1ef581d (doc/crossings.md), tuning at both passive crossings: 4771.5 and 5226.2 MHz;
        not a row of CI
+   * - M-1
+     - serious
+     - With each block driven by ideal sines on both tank nodes, the model read 2.8% above the macro at typical,
+       code 4. The oscillating drains carry a common-mode swing at 2 f0 (0.12 V against 2.35 V of differential
+       fundamental) and a third harmonic, which add 6.6 and 2.1 fF to the core's charge, and the routing's 3 fF was
+       missing.
+     - The blocks are measured in a whole tank with the differential voltage forced by a floating sine and the
+       common mode left to the coils and header, and the routing capacitors join the wiring group.
+     - ``model`` bench, row ``model_agreement`` (at most 1%), every corner
+   * - M-2
+     - serious
+     - The pair's charge follows the common-mode swing, which the bank's and varactors' common-mode capacitance
+       tunes. With the pair taken at code 4 and tune 0.6 V alone, and every block driven at 5 GHz, the model read
+       1.15% high at slow_cold, code 7, tune 0.2 V.
+     - Each condition is driven at its own frequency from a preview run, and the pair is measured against the code
+       (0, 1, 2, 4, 7) and the tune voltage; the two moves are taken as adding up.
+     - ``model`` bench, row ``model_agreement`` at slow_cold
+   * - M-3
+     - minor
+     - The forced sine leaves out the differential third harmonic, about 0.4% in frequency, so the model reads
+       high at nearly every point.
+     - None. It stays within the 1% row, and the design notes state it.
+     - ``model`` bench, row ``model_agreement``
+   * - M-4
+     - minor
+     - The model's wake-up envelope knows nothing of the frequency's settling or the centre tap's ramp, so it is
+       a lower bound of the wake bench's figure.
+     - None. The model's wake-up is reported, and its difference from the wake bench is recorded.
+     - ``make model-check`` (design notes, Behavioural model)
+   * - M-5
+     - serious
+     - The kit's sg13_hv model cards list VDB and VSB maxima of 1.6 V, and the pair's drains reach near twice the
+       centre-tap voltage above its bulk. No row holds a junction rating.
+     - None in this release. The specification's row of 3.3 V across any two terminals is met, and the datasheet
+       states the model cards' figures.
+     - ``signoff/pending``, item ``hv_junction_rating``
+   * - M-6
+     - minor
+     - OpenSTA infers no clock-gating check on the kit AND gate of the sequencer's clock, and a data check on its
+       enable lined up the wrong edges.
+     - The constraint file bounds the enable to the low half of the cycle by path delays.
+     - ``seqflow`` bench, rows ``sequencer_setup`` and ``sequencer_hold``
+   * - M-7
+     - minor
+     - The reset test sees the outputs only. A flop that lost its reset but sits behind power-down (the count's
+       lowest bit, the second synchroniser flop) leaves no output unknown.
+     - None. The self-checking bench asserts rst_n in every state and compares every output on every edge after
+       it, but no planted case of such a flop has been run.
+     - ``seqreset`` and ``seqbench`` benches; not covered by a planted case
+   * - M-8
+     - minor
+     - The model bench takes about ten minutes a corner on the extracted core, and its planted fault reruns it at
+       every corner, so CI grows by about an hour of CPU.
+     - The block runs are 1.2 ns long with one preview a condition, and the planted coil slip is caught on a row
+       of the model's own figures.
+     - README, bench table and CI time

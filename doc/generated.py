@@ -2,6 +2,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,3 +84,12 @@ def write_section(name, body, path=NOTES):
         sys.exit(f"{path} has no {name} markers")
     head, rest = text.split(begin, 1)
     path.write_text(head + begin + "\n" + body.rstrip("\n") + "\n" + end + rest.split(end, 1)[1])
+
+
+def run_all(run, tasks, jobs):
+    """run(*task) for every task, jobs at a time, in the order of the tasks; a run that cannot start stops the generator."""
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return list(pool.map(lambda task: run(*task), tasks))
+    except OSError as failure:
+        sys.exit(f"signoff sim could not be started: {failure}")

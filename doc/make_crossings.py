@@ -9,9 +9,8 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
-from generated import ROOT, command, figures, summaries
+from generated import ROOT, command, figures, run_all, summaries
 
 CONFIG = "doc/crossings.toml"
 LIMITS = ("signoff/hinco.limits.toml", "signoff/hinco.toml")
@@ -194,11 +193,7 @@ def main():
     table_rows = rows()
     FOLDER.mkdir(parents=True, exist_ok=True)
     tasks = [(corner["name"], bench) for bench in BENCHES for corner in corners]
-    try:
-        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            done = list(pool.map(lambda task: run(*task), tasks))
-    except OSError as failure:
-        sys.exit(f"signoff sim could not be started: {failure}")
+    done = run_all(run, tasks, arguments.jobs)
     (FOLDER / "runs.json").write_text(json.dumps(done, indent=1))
     results = {(result["corner"], result["bench"]): result for result in done}
     if not any(result["points"] or result["verdicts"] for result in done):

@@ -14,8 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from generated import ROOT, logged  # noqa: E402
-from make_datasheet import (CONFIG, PHASE_NOISE_PLOT, WAKE_PLOT, found_values, noise_terms, run_folder,  # noqa: E402
-                            source, spec_rows, where, worst_at)
+from make_datasheet import (CONFIG, PHASE_NOISE_PLOT, TUNING_PLOT, WAKE_PLOT, corners, found_values,  # noqa: E402
+                            model_record, noise_terms, run_folder, source, spec_rows, where, worst_at)
 from make_plots import wake_plot  # noqa: E402
 
 SIZE = (7.5, 5)
@@ -65,6 +65,34 @@ def wake_to_ready_plot(root, output):
     plt.close("all")
 
 
+def tuning_plot(root, output):
+    rows = spec_rows()
+    names = corners()
+    figure, axes = plt.subplots(1, len(names), figsize=(9, 4), sharey=True)
+    for axis, corner in zip(axes, names):
+        record = model_record(root, corner)
+        tunes = record["records"]["tune"]
+        for code in range(8):
+            axis.plot(tunes, np.array(record["records"]["frequency"][str(code)]) / 1e9, lw=1, color=f"C{code}",
+                      label=f"code {code}")
+        measured = record["compared"]
+        axis.plot([item["tune"] for item in measured], [item["transistor_hz"] / 1e9 for item in measured], "k.",
+                  ms=4, label="macro, extracted core")
+        for name in ("band_low", "band_high"):
+            limit = rows[name].get("max", rows[name].get("min"))
+            axis.axhline(limit / 1e3, color="0.5", ls="--", lw=0.8)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("vtune (V)")
+        axis.grid(True, color="0.9")
+    axes[0].set_ylabel("frequency (GHz)")
+    axes[-1].legend(fontsize=6, loc="lower right")
+    figure.suptitle("Behavioural model, nine tune voltages a code; points from the model bench's runs of the macro",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--root", type=Path, required=True, help="project root in which make test ran")
@@ -74,6 +102,7 @@ def main():
     try:
         phase_noise_plot(root, ROOT / "doc" / PHASE_NOISE_PLOT)
         wake_to_ready_plot(root, ROOT / "doc" / WAKE_PLOT)
+        tuning_plot(root, ROOT / "doc" / TUNING_PLOT)
     except (KeyError, OSError, ValueError) as error:
         sys.exit(f"make_datasheet_plots: {error}")
 

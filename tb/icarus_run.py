@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -77,3 +78,16 @@ def closing_counts(output):
     if passed + failed == 0:
         raise TestbenchError("the testbench checked nothing")
     return passed, failed
+
+
+def report(run_testbench, marker, figure):
+    """Run a testbench, print its lines that start with the marker, the number of checks and the figure of misses."""
+    try:
+        good, bad, output = run_testbench()
+    except TestbenchError as error:
+        sys.exit(str(error))
+    for line in output.splitlines():
+        if line.startswith(marker):
+            print(line)
+    print(f"checks = {good + bad}")
+    print(f"{figure} = {bad}")

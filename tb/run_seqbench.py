@@ -1,7 +1,6 @@
 """Compile and run the self-checking sequencer testbench in Icarus, printing checks = N and failures = N."""
-import sys
 
-from icarus_run import ROOT, TestbenchError, closing_counts, simulate
+from icarus_run import ROOT, closing_counts, report, simulate
 
 SEED = 20261
 
@@ -14,15 +13,7 @@ def run_testbench(rtl=ROOT / "rtl/hinco_seq.sv"):
 
 
 def main():
-    try:
-        passed, failed, output = run_testbench()
-    except TestbenchError as error:
-        sys.exit(str(error))
-    for line in output.splitlines():
-        if line.startswith("FAIL"):
-            print(line)
-    print(f"checks = {passed + failed}")
-    print(f"failures = {failed}")
+    report(run_testbench, "FAIL", "failures")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """Run the reset testbench on the synthesised gate netlist in Icarus, printing checks = N and x_outputs = N."""
 import os
-import sys
 import tempfile
 from pathlib import Path
 
-from icarus_run import ROOT, TestbenchError, closing_counts, simulate
+from icarus_run import ROOT, TestbenchError, closing_counts, report, simulate
 from seq_netlist import SynthesisError, synthesize
 
 SEED = 5
@@ -32,15 +31,7 @@ def run_testbench(netlist=None):
 
 
 def main():
-    try:
-        known, unknown, output = run_testbench()
-    except TestbenchError as error:
-        sys.exit(str(error))
-    for line in output.splitlines():
-        if line.startswith("UNKNOWN"):
-            print(line)
-    print(f"checks = {known + unknown}")
-    print(f"x_outputs = {unknown}")
+    report(run_testbench, "UNKNOWN", "x_outputs")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,11 @@ resonance). A 3-bit cmim bank and an inversion-mode varactor pair tune it, a PMO
 NMOS kick starts the oscillation on release, and a self-biased inverter buffer drives a divider. A SystemVerilog
 sequencer, clocked by the reference, runs the wake-up.
 
+The macro's reference for an integrator, with its pins, operating conditions, electrical table and timing, is the
+datasheet (`doc/datasheet.md`). The design notes give the reasons for the sizes, and the design review keeps every
+finding with the test that covers it. `model/` holds the behavioural model (frequency, amplitude, pushing and
+wake-up from a ledger of large-signal block admittances), and `measure/` the benches' measurement code.
+
 ```
  vdd --[hinco_header]-- ct --+--------------+             ref_clk rst_n en wait0..3
           ^ core_pd          | hinco_coils  |                       |
@@ -120,20 +125,28 @@ The core's GDS from the kit's PCells (`build/layout/hinco_core.gds`), and its pi
     make layout-plot
 
 Outside CI, the coupling sweep of the design notes (tank and pnoise benches at five values of k), each block's
-shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), and the code overlap of 32
-mismatch samples at slow_cold (design notes):
+shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), the code overlap of 32
+mismatch samples at slow_cold (design notes), and the model's pushing and wake-up against the pushing and wake
+benches with its wake-up across the supply (design notes, Behavioural model, and the datasheet):
 
     make mode-sweep
     make crossings
     make overlap-mismatch
+    make model-check
 
-The results and bench-time tables of this file, from the build folder of a complete `make test` (CLONE is that
-project root):
+The sequencer through the stock OpenROAD flow alone, into `build/flow`:
+
+    make flow
+
+The datasheet's tables and plots, and the results and bench-time tables of this file, from the build folder of a
+complete `make test` (CLONE is that project root):
+
+    make datasheet ROOT=CLONE RUN="the clean-clone CI run of COMMIT"
 
     python3 doc/make_results.py --root CLONE --run "the clean-clone CI run of COMMIT"
 
 The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, Icarus
-Verilog, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+Verilog, Yosys, KLayout, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this
 release.
 
@@ -164,7 +177,9 @@ and rst_n does so at once. `wait` must cover the wake-up time, so N must be at l
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`, except `pnoise`, a Python command, and `seqstale`, an Icarus run.
+Benches are plain ngspice decks in `benches/`, except `pnoise` and `model`, Python commands in `measure/`, and the
+sequencer's `seqstale`, `seqbench` and `seqreset` (Icarus runs in `tb/`) and `seqflow` (the kit's stock OpenROAD
+flow, `flow/`).
 Every whole-circuit bench loads both outputs with a transistor-level TSPC divide-by-2 (`benches/loads/`) on its
 own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the reference through 50 Ohm with
 1 ns edges.
@@ -180,7 +195,11 @@ own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the
 | bufstart | the buffer at release with a bench tank drive |
 | bufloop | one AC run |
 | tank | AC runs of the coils, of two macro copies and of a probe pair at codes 0, 4 and 7, and a 10 ns transient of the kicked copy |
-| seqstale | the Icarus testbench |
+| model | the blocks in 71 whole-tank transients of 1.2 ns with the differential voltage forced (a preview of each condition, code 4 at tune 0.6 V at seven amplitudes, codes 0, 1, 2 and 7, four more tunes, the supply 50 mV either side), an AC run of the coils, one kick pulse, then 12 transients of 12 ns of the macro (every code at tune 0.6 V, codes 0 and 7 at the tune ends) |
+| seqstale | the Icarus testbench of runt and short en pulses |
+| seqbench | the self-checking Icarus testbench around a reference model: random en, rst_n and wait with a fixed seed, rst_n in every state, the exact ready edge for wait 0, 1 and 15 at 10 and 100 MHz |
+| seqreset | Icarus on the synthesised gate netlist with the kit's cell models, every output checked for X or Z after reset |
+| seqflow | the stock OpenROAD flow (`flow/config.mk`, `flow/hinco_seq.sdc`) on the project's gate netlist, then OpenSTA at the slow and the fast corner with a 5% derate |
 | core (`signoff/hinco_core.toml`) | one AC run of the core alone at codes 0 and 7 |
 
 The runs that `signoff run` made of each bench in the CI run of the results, and their times:

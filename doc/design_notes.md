@@ -331,6 +331,40 @@ coils were set again on the extracted core: L_dm from 4.7 to 4.5 nH, which moves
 -2.31 mS across the core's pins at code 0, core bench, typical), because each finger is extracted as its own
 device, so the loop gain and the swing rise.
 
+## Behavioural model
+
+The model (`model/hinco.py`) treats the tank as the coils' differential inductance against a ledger of
+large-signal block admittances Y = G + jwC, each at the fundamental with the tank's differential voltage a sine of
+peak amplitude A. The frequency is f = 1 / (2 pi sqrt(L_dm(f) C)), with C the sum of the pair, the varactors at the
+tune voltage, the bank at the code (every unit off, plus the 1, 2 and 4 cells on minus off), the buffer, the kick
+and the wiring. The amplitude is where the pair's negative conductance meets the rest of the loss, the coils'
+included. Pushing is the change of f between the ledgers of vdd 50 mV either side, through the centre tap's and so
+the varactors' and the pair's bias. The wake-up envelope grows as dA/dt = -G(A) A / (2 C(A)) from the kick's seed,
+Q_kick / (2 C), starting at the kick's pulse. The centre tap is taken as settled at the kick, and the envelope knows
+nothing of the frequency's own settling, so the model's wake-up is a lower bound of the wake bench's figure.
+
+The model bench (`measure/model_bench.py`) takes the parameters at the corner it runs at. The coils come from an AC
+run with the centre tap grounded. Every other block sits in a whole tank: coils, header, the extracted core split
+into its pair, varactors, bank and wiring, the buffer, the kick and the routing to the coils, each block behind two
+ammeters. A floating source forces the differential voltage, and the coils and header leave the common mode free.
+The block runs are code 4 at tune 0.6 V at seven amplitudes (0.05 to 2.2 times vdd), codes 0, 1 and 2, tunes 0.2,
+0.4, 0.8 and 1.0 V, and vdd 50 mV either side at the four upper amplitudes. Each condition is driven at its own
+frequency, which a preview of every condition at 1.75 vdd and 5 GHz gives. The kick's seed is the charge it pulls
+from a tank held at its centre voltage. The same bench then runs the whole macro at every code at tune 0.6 V and at
+codes 0 and 7 at the tune ends, 12 ns each from the awake operating point as the tuning bench does, and prints the
+largest frequency error of the model over those twelve points (model_agreement, at most 1%). The model's band
+edges and code overlap have rows of their own with the specification's band limits, and its swing error, pushing
+and wake-up are reported.
+
+The drive matters because of the implicit common-mode resonance. The drains carry a common-mode swing at 2 f0
+(0.12 V at typical, code 4, against 2.35 V of differential fundamental), and the pair's charge follows it. Driven by
+ideal sines on both tank nodes the core held 208 fF where the oscillating waveform gives it 217 fF, 6.6 fF of it
+from the common mode and 2.1 fF from the third harmonic. In the tank with the common mode free the pair holds
+70 fF against 62 fF, and the third harmonic, which the forced sine leaves out, stays as an error of about 0.4%.
+
+<!-- model check begin -->
+<!-- model check end -->
+
 ## Capacitance ledger
 
 <!-- ledger begin -->
@@ -402,4 +436,8 @@ Centre tap at 1.252 V.
 | Oscillation 1.9% lower and mode ratio 0.927 on the extracted core | The extracted tank nets carry about 24 fF a side and 6 fF across, against 10 and 2 fF estimated | L_dm 4.5 nH and k = 0.299 |
 | Wake runs void on the extracted core ('no such vector') | The bench probed the bank's nets by their schematic hierarchy, which the flat extraction does not have | The bench probes xbank_xu0_side_p and the like, and the layout labels the two probed units |
 | band_low 4809.5 MHz at ss, 1.08 V, -40 C with bcs passives (limit 4800) | The specification's corners pair slow transistors with slow passives (slow_cold, wcs) and fast with fast (fast_hot, bcs); slow transistors with fast passives hold less fixed capacitance than slow_cold and a smaller varactor swing than fast_hot | L_dm from 4.5 to 4.57 nH, band 0.7% lower, both edges about 27 MHz inside at the crossings |
-
+| Model 2.8% above the transistors at typical, code 4 | The blocks were driven by ideal sines on both tank nodes, which leaves out the common-mode swing at 2 f0 and the third harmonic (8.7 fF of the core's capacitance), and the routing's 3 fF was missing | The blocks sit in a whole tank with the differential voltage forced and the common mode free, and the routing capacitors join the wiring group |
+| Model 1.12% above the transistors at slow_cold, code 7, tune 0.2 V | Every condition was driven at 5 GHz, 10% above that point's oscillation, so the common mode at twice the drive sat off its resonance and the pair read 2.3 fF low | Each condition is driven at its own frequency, from a preview run of every condition |
+| Sequencer flow stopped at the power grid (PDN-0185) | The stock grid's TopMetal2 straps need a core wider than about 54 um, and the default utilisation gave a smaller one | Die 100 x 100 um with the core from 20 to 80 um |
+| Sequencer clock gate's enable untimed | OpenSTA infers no clock-gating check on the kit AND gate, and a data check lined up the wrong edges (-6.7 ns) | set_max_delay of half the period less 0.1 ns and set_min_delay 0 to the gate's B pin |
+| Sequencer hold slack 0.080 ns at the fast corner | The flow repairs hold with the platform's Liberty and no derate, so a 0.1 ns margin was nearly used up by the 5% derate | HOLD_SLACK_MARGIN 0.2, hold slack 0.165 ns |
