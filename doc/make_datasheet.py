@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from generated import ROOT, logged, write_section
-from make_results import CONFIGS, CORNERS, limit, netlist, number, rows, values, verdicts, worst
+from make_results import CONFIGS, CORNERS, OWN_NETLISTS, limit, netlist, number, rows, values, verdicts, worst
 
 sys.path.insert(0, str(ROOT))
 from measure import waveforms  # noqa: E402
@@ -27,9 +27,6 @@ CONFIG = "hinco"
 PROJECT_ROWS = ("buffer_lv_stress", "model_band_low", "model_band_high", "model_code_overlap", "model_swing_error",
                 "model_pushing", "model_wake")
 SOURCES = {"core extracted": "extracted core", "core schematic": "schematic", "no core": "schematic"}
-# benches whose figures are not a simulation of the circuit as it stands
-OWN_SOURCES = {"model": "model, from block runs with the extracted core", "seqstale": "RTL", "seqbench": "RTL",
-               "seqreset": "synthesised gates", "seqflow": "routed gates"}
 CURRENTS = ("pp", "nn", "dd", "cc")
 # the pushing that the design notes take as the example for a regulated centre tap
 PUSHING_TARGET = 100
@@ -167,10 +164,10 @@ def spread(row, entries):
 
 def source(folder, bench, entries):
     """How a bench's runs held the core, in the datasheet's words."""
-    if bench in OWN_SOURCES:
+    if bench in OWN_NETLISTS:
         if not (folder / "spec" / bench).is_dir():
             sys.exit(f"{folder / 'spec' / bench} is missing")
-        return OWN_SOURCES[bench]
+        return OWN_NETLISTS[bench]
     if not (folder / "spec" / bench).is_dir():
         if all(entry[0] is None for entry in entries):
             return "drawn layout"

@@ -118,8 +118,15 @@ def cell(row, entries):
     return number(value) + (f" ({'; '.join(notes)})" if notes else "")
 
 
+# benches whose figures are not a plain simulation of the circuit
+OWN_NETLISTS = {"model": "model, from block runs with the core extracted", "seqstale": "RTL", "seqbench": "RTL",
+                "seqreset": "synthesised gates", "seqflow": "routed gates"}
+
+
 def netlist(folder, bench):
     """How the core was simulated in a bench's runs, from the cells file that signoff wrote for them."""
+    if bench in OWN_NETLISTS:
+        return OWN_NETLISTS[bench]
     texts = [path.read_text(errors="replace") for path in (folder / "spec" / bench).glob("*/cells.spice")]
     if not texts:
         return "no core"

@@ -8,8 +8,11 @@ its own ammeters, and a floating source sets the differential voltage while
 the coils and header leave the common mode free. The common-mode swing at
 twice the frequency that the implicit common-mode resonance brings moves the
 pair's charge by about 3% of the tank's capacitance, so a drive of both tank
-nodes by ideal sines would miss it. The coils are read from an AC run and the
-kick's seed from one pulse into a held tank. The same bench then runs the
+nodes by ideal sines would miss it. That swing depends on where the
+common-mode resonance sits against twice the frequency, so every condition is
+driven at its own frequency, which a preview run at DRIVE gives, and the pair
+is taken against the code and the tune voltage. The coils are read from an AC
+run and the kick's seed from one pulse into a held tank. The same bench then runs the
 whole analog macro at every code, tune 0.6 V, and at codes 0 and 7 at the
 tune ends, and compares the frequencies.
 """
@@ -27,13 +30,14 @@ from measure.oscillation import MID_POINT, TUNE_ENDS, settled_figures, tuning_fi
 from measure.spice import BenchError, control, number, setting, simulate, spiceinit
 from model import hinco
 
+# the preview's drive, and its amplitude over vdd
 DRIVE = 5e9
+PRESET = 1.75
 PERIODS = 6
 FOURIER = 2
 AMPLITUDES = (0.05, 0.5, 1.0, 1.3, 1.6, 1.9, 2.2)
 # the supply runs serve pushing alone, at the settled amplitude
 UPPER = 3
-PRESET = 1.75
 BASE = (4, 0.6)
 SUPPLY_STEP = 0.05
 BLOCKS = ("pair", "varactors", "bank", "wiring", "buffer", "kick")
@@ -206,8 +210,9 @@ def kick_from(path, vdd):
         raise BenchError(f"{path}: the kick pin rises {rising.size} times, not once")
     k = rising[0]
     edge = time[k] + (vdd / 2 - fire[k]) / (fire[k + 1] - fire[k]) * (time[k + 1] - time[k])
-    # current pulled out of the tank node by the kick, its displacement part at the edges included
-    pulled = data["i(vtank)"]
+    # the held node's source delivers what the kick pulls out of the tank, which ngspice gives as a negative
+    # current of the source; the opposite displacement current at the gate's edges is left out
+    pulled = -data["i(vtank)"]
     after = time > edge
     charge = np.trapezoid(np.clip(pulled[after], 0, None), time[after])
     if not charge > 0:

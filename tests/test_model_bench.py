@@ -140,16 +140,27 @@ def test_kick_from_reads_the_charge_and_its_moment(tmp_path):
     time = np.linspace(0, 4e-9, 4001)
     fire = np.where(time < 0.5e-9, 0.0, 1.2)
     pulled = 4e-3 * np.clip(1 - np.abs(time - 1.3e-9) / 50e-12, 0, None)
-    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": fire, "i(vtank)": pulled})
+    # the source that holds the tank gives the pulled current as a negative one, and a small push at the edge stays out
+    push = 1e-3 * np.clip(1 - np.abs(time - 1.0e-9) / 20e-12, 0, None)
+    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": fire, "i(vtank)": push - pulled})
     kick = model_bench.kick_from(tmp_path / "kick.txt", 1.2)
     assert kick.charge == pytest.approx(4e-3 * 50e-12, rel=1e-2)
     assert kick.delay == pytest.approx(0.8e-9, abs=2e-12)
 
 
+def test_kick_from_tells_the_sign_of_the_pull(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    fire = np.where(time < 0.5e-9, 0.0, 1.2)
+    pulled = 4e-3 * np.clip(1 - np.abs(time - 1.3e-9) / 50e-12, 0, None)
+    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": fire, "i(vtank)": pulled})
+    with pytest.raises(BenchError, match="no charge"):
+        model_bench.kick_from(tmp_path / "kick.txt", 1.2)
+
+
 def test_kick_from_refuses_a_pulse_that_never_ends_or_no_edge(tmp_path):
     time = np.linspace(0, 4e-9, 4001)
     fire = np.where(time < 0.5e-9, 0.0, 1.2)
-    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": fire, "i(vtank)": np.where(time > 1e-9, 1e-3, 0.0)})
+    write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": fire, "i(vtank)": np.where(time > 1e-9, -1e-3, 0.0)})
     with pytest.raises(BenchError, match="end of the run"):
         model_bench.kick_from(tmp_path / "kick.txt", 1.2)
     write_table(tmp_path / "kick.txt", {"time": time, "v(fire)": 0 * time, "i(vtank)": 0 * time})
