@@ -10,7 +10,7 @@ read the same way (the layout script, the DRC and LVS reports, Magic's extracted
 each net, and the benches' runs on the extraction), which gave R-7 to R-11, and its runs at the crossings of the
 specification's ranges gave R-12. The behavioural model, its bench and the sequencer's benches and flow were read
 the same way (the model's ledger against waveforms of the macro at typical and slow_cold, the block runs' currents,
-the flow's timing reports), which gave M-1 to M-8. Each finding is
+the flow's timing reports), which gave M-1 to M-9. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -267,5 +267,12 @@ kept here with the fix and the test or run that covers it in this release. A run
      - The model bench takes about ten minutes a corner on the extracted core, and its planted fault reruns it at
        every corner, so CI grows by about an hour of CPU.
      - The block runs are 1.2 ns long with one preview a condition, and the planted coil slip is caught on a row
-       of the model's own figures.
+       of the model's own figures. CI is still over its 30-minute aim.
      - README, bench table and CI time
+   * - M-9
+     - serious
+     - Under the planted coil slip (L_dm typed 5.47 nH) the tank's higher R_p took the amplitude at fast_hot past
+       the top of the model's amplitude grid (2.2 vdd), so the model bench stopped without figures and the fault
+       read as a run that gave no value rather than a missed row.
+     - The amplitude grid reaches 2.6 vdd, so a tank of higher Q than the design's still settles inside it.
+     - ``signoff/hinco.toml`` fault entry ``coil_inductance_typed``, row ``model_band_high`` at every corner

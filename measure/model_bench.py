@@ -35,7 +35,8 @@ DRIVE = 5e9
 PRESET = 1.75
 PERIODS = 6
 FOURIER = 2
-AMPLITUDES = (0.05, 0.5, 1.0, 1.3, 1.6, 1.9, 2.2)
+# up to 2.6 vdd, so that a tank of higher Q than the design's still settles inside the grid
+AMPLITUDES = (0.05, 0.5, 1.0, 1.4, 1.7, 2.0, 2.3, 2.6)
 # the supply runs serve pushing alone, at the settled amplitude
 UPPER = 3
 BASE = (4, 0.6)

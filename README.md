@@ -195,7 +195,7 @@ own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the
 | bufstart | the buffer at release with a bench tank drive |
 | bufloop | one AC run |
 | tank | AC runs of the coils, of two macro copies and of a probe pair at codes 0, 4 and 7, and a 10 ns transient of the kicked copy |
-| model | the blocks in 71 whole-tank transients of 1.2 ns with the differential voltage forced (a preview of each condition, code 4 at tune 0.6 V at seven amplitudes, codes 0, 1, 2 and 7, four more tunes, the supply 50 mV either side), an AC run of the coils, one kick pulse, then 12 transients of 12 ns of the macro (every code at tune 0.6 V, codes 0 and 7 at the tune ends) |
+| model | the blocks in 93 whole-tank transients of 1.2 ns with the differential voltage forced (a preview of each of 11 conditions, then code 4 at tune 0.6 V, codes 0, 1, 2 and 7 and four more tunes at eight amplitudes each, the supply 50 mV either side at five), an AC run of the coils, one kick pulse, then 12 transients of 12 ns of the macro (every code at tune 0.6 V, codes 0 and 7 at the tune ends) |
 | seqstale | the Icarus testbench of runt and short en pulses |
 | seqbench | the self-checking Icarus testbench around a reference model: random en, rst_n and wait with a fixed seed, rst_n in every state, the exact ready edge for wait 0, 1 and 15 at 10 and 100 MHz |
 | seqreset | Icarus on the synthesised gate netlist with the kit's cell models, every output checked for X or Z after reset |

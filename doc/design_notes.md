@@ -347,8 +347,8 @@ The model bench (`measure/model_bench.py`) takes the parameters at the corner it
 run with the centre tap grounded. Every other block sits in a whole tank: coils, header, the extracted core split
 into its pair, varactors, bank and wiring, the buffer, the kick and the routing to the coils, each block behind two
 ammeters. A floating source forces the differential voltage, and the coils and header leave the common mode free.
-The block runs are code 4 at tune 0.6 V at seven amplitudes (0.05 to 2.2 times vdd), codes 0, 1 and 2, tunes 0.2,
-0.4, 0.8 and 1.0 V, and vdd 50 mV either side at the four upper amplitudes. Each condition is driven at its own
+The block runs are code 4 at tune 0.6 V at eight amplitudes (0.05 to 2.6 times vdd), codes 0, 1, 2 and 7, tunes
+0.2, 0.4, 0.8 and 1.0 V, and vdd 50 mV either side at the five upper amplitudes. Each condition is driven at its own
 frequency, which a preview of every condition at 1.75 vdd and 5 GHz gives. The kick's seed is the charge it pulls
 from a tank held at its centre voltage. The same bench then runs the whole macro at every code at tune 0.6 V and at
 codes 0 and 7 at the tune ends, 12 ns each from the awake operating point as the tuning bench does, and prints the
@@ -468,3 +468,4 @@ Centre tap at 1.252 V.
 | Sequencer flow stopped at the power grid (PDN-0185) | The stock grid's TopMetal2 straps need a core wider than about 54 um, and the default utilisation gave a smaller one | Die 100 x 100 um with the core from 20 to 80 um |
 | Sequencer clock gate's enable untimed | OpenSTA infers no clock-gating check on the kit AND gate, and a data check lined up the wrong edges (-6.7 ns) | set_max_delay of half the period less 0.1 ns and set_min_delay 0 to the gate's B pin |
 | Sequencer hold slack 0.080 ns at the fast corner | The flow repairs hold with the platform's Liberty and no derate, so a 0.1 ns margin was nearly used up by the 5% derate | HOLD_SLACK_MARGIN 0.2, hold slack 0.165 ns |
+| Planted coil slip not caught at fast_hot | With L_dm typed 5.47 nH the amplitude at fast_hot settled above the model's grid of 2.2 vdd, so the model bench stopped without figures | Amplitude grid to 2.6 vdd |
