@@ -85,10 +85,11 @@ def tuning_plot(root, output):
         axis.set_xlabel("vtune (V)")
         axis.grid(True, color="0.9")
     axes[0].set_ylabel("frequency (GHz)")
-    axes[-1].legend(fontsize=6, loc="lower right")
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=6, loc="lower center", ncol=len(labels), frameon=False)
     figure.suptitle("Behavioural model, nine tune voltages a code; points from the model bench's runs of the macro",
                     fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(output, dpi=80)
     plt.close(figure)
 
