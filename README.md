@@ -83,19 +83,10 @@ In that run only the rows on the pending list were open in `signoff/hinco.toml`,
 `signoff/hinco_core.toml` passed whole (DRC, LVS, extraction, its row and its planted layout fault). The CI run
 took 2125 s (35 minutes), of which the simulations of `signoff/hinco.toml` took 2057 s.
 
-Further figures of the same run, from its run logs:
-
-| Figure | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|
-| Active power split, core and buffer (mW) | 3.94, 0.71 | 2.98, 0.54 | 5.07, 0.94 | system |
-| Output frequency at code 4, tune 0.6 V (MHz) | 4876.0 | 4946.5 | 4853.3 | system |
-| Phase-noise estimate above the coil's own loss, worst point (dB) | 12.19 | 12.00 | 12.13 | pnoise |
-| Pair's share of the differential noise at the carrier, worst point | 0.82 | 0.77 | 0.84 | pnoise |
-| Header's share of the common-mode noise at 1 MHz, worst point | 0.73 | 0.76 | 0.64 | pnoise |
-| Tune pin's own source noise at 1 MHz, worst point (dBc/Hz) | -122.0 | -123.7 | -122.0 | pnoise |
-
-The worst phase-noise point is code 0, tune 1.0 V at every corner. The tune pin's noise is printed apart from the
-estimate, because it belongs to the loop that drives vtune.
+The datasheet (`doc/datasheet.md`) holds further figures of the same run from its run logs: the active power's
+split, the phase-noise estimate's parts, pushing and the centre tap's share in it, the wake-up to ready, and the
+model against the macro at every code. The tune pin's own source noise is given there apart from the estimate,
+because it belongs to the loop that drives vtune.
 
 The tank bench's loop gain takes the pair's admittance from a probe copy of the pair's schematic, which reads high
 on the extraction (design review R-9). The schematic core, whose pair is the weaker, gives 2.02 at slow_cold and
