@@ -27,7 +27,7 @@ import numpy as np
 
 from measure import netlist, waveforms
 from measure.oscillation import MID_POINT, TUNE_ENDS, settled_figures, tuning_figures
-from measure.spice import BenchError, control, number, setting, simulate, spiceinit
+from measure.spice import BenchError, command_main, control, number, setting, simulate, spiceinit
 from model import hinco
 
 # the preview's drive, and its amplitude over vdd
@@ -137,10 +137,15 @@ def tank_deck(title, includes, instances, supplies, stop, product):
     return "\n".join(lines + control(commands))
 
 
-def read_tank(path, key, amplitude, frequency=DRIVE):
+def tank_names(key):
+    return [f"i(v{key}_{block}_{side})" for block in BLOCKS for side in ("p", "n")] + [f"v({key}_ct)"]
+
+
+def tank_figures(data, key, amplitude, frequency=DRIVE):
     """Each block's conductance, capacitance and mean current, and the tank's mean voltage, from one instance."""
-    names = [f"i(v{key}_{block}_{side})" for block in BLOCKS for side in ("p", "n")] + [f"v({key}_ct)"]
-    data = waveforms.read_waveforms(path, required=tuple(names))
+    missing = [name for name in tank_names(key) if not data.has(name)]
+    if missing:
+        raise KeyError(f"{data.path}: no column {', '.join(missing)}")
     time = data[data.scale]
     found = {}
     for block in BLOCKS:
@@ -151,6 +156,10 @@ def read_tank(path, key, amplitude, frequency=DRIVE):
         found[block] = (conductance, capacitance, drawn)
     _, _, centre = fundamental(time, data[f"v({key}_ct)"], amplitude, frequency)
     return found, centre
+
+
+def read_tank(path, key, amplitude, frequency=DRIVE):
+    return tank_figures(waveforms.read_waveforms(path, required=tuple(tank_names(key))), key, amplitude, frequency)
 
 
 def coil_deck(includes):
@@ -257,9 +266,10 @@ def drive_frequencies(folder, vdd, coil):
     the implicit common-mode resonance sets, so each condition is driven near
     its own frequency rather than at one frequency for all.
     """
+    data = waveforms.read_waveforms(folder / "tanks_preview.txt")
     found = {}
     for key, code, tune, amplitude, supply, frequency in preview(vdd):
-        blocks, _ = read_tank(folder / "tanks_preview.txt", key, amplitude, frequency)
+        blocks, _ = tank_figures(data, key, amplitude, frequency)
         found[(code, tune, supply)] = hinco.resonance(coil, sum(value[1] for value in blocks.values()), frequency)
     return found
 
@@ -292,14 +302,20 @@ def _curve(rows, block, with_current=False):
     return hinco.Curve([row[0] for row in rows], values[:, 0], values[:, 1], values[:, 2] if with_current else None)
 
 
-def ledger_from(folder, vdd, supply="vdd"):
-    """The model's ledger at one supply from the tank runs' files in the folder."""
+def readings(folder, vdd):
+    """The coil, the kick, and every tank instance's figures by (code, tune, supply, amplitude), each file read once."""
     coil = coil_from(folder / "coil.txt")
     read = {}
     for name, points in conditions(vdd, drive_frequencies(folder, vdd, coil)).items():
+        data = waveforms.read_waveforms(folder / f"tanks_{name}.txt")
         for key, code, tune, amplitude, level, frequency in points:
-            read[(code, tune, level, round(amplitude, 9))] = (amplitude, *read_tank(folder / f"tanks_{name}.txt", key,
-                                                                                   amplitude, frequency))
+            read[(code, tune, level, round(amplitude, 9))] = (amplitude, *tank_figures(data, key, amplitude, frequency))
+    return coil, kick_from(folder / "kick.txt", vdd), read
+
+
+def ledger_from(folder, vdd, supply="vdd", read_once=None):
+    """The model's ledger at one supply from the runs' files in the folder, or from their readings."""
+    coil, kick, read = read_once or readings(folder, vdd)
 
     def rows(code, tune, level):
         return [(amplitude, blocks, centre) for (c, t, s, _), (amplitude, blocks, centre) in read.items()
@@ -341,8 +357,7 @@ def ledger_from(folder, vdd, supply="vdd"):
     fixed = {block: _curve(base, block) for block in ("buffer", "kick", "wiring")}
     centre = np.array([row[2] for row in sorted(base, key=lambda row: row[0])])
     return hinco.Ledger(vdd=supplies(vdd)[supply], coil=coil, pair=pair, varactors=varactors,
-                        bank=hinco.Curve(axis, off_g, off_c), units=units, fixed=fixed, centre=centre,
-                        kick=kick_from(folder / "kick.txt", vdd))
+                        bank=hinco.Curve(axis, off_g, off_c), units=units, fixed=fixed, centre=centre, kick=kick)
 
 
 def records(ledger):
@@ -394,8 +409,9 @@ def run():
                 f'.include "{root / "benches" / "loads" / "hinco_tspc_div2.sp"}"']
     wiring = {"core": "wiring" in parts, "routing": routing(root / "cells" / "hinco_analog.sp")}
     simulate_blocks(folder, includes, vdd, wiring)
-    ledger = ledger_from(folder, vdd)
-    below, above = ledger_from(folder, vdd, "vdd_low"), ledger_from(folder, vdd, "vdd_high")
+    read_once = readings(folder, vdd)
+    ledger = ledger_from(folder, vdd, read_once=read_once)
+    below, above = (ledger_from(folder, vdd, supply, read_once) for supply in ("vdd_low", "vdd_high"))
     blocks_done = clock.monotonic()
 
     # the model's own figures
@@ -463,13 +479,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except (BenchError, hinco.ModelError, OSError, ValueError, KeyError) as error:
-        message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"model: {message}", file=sys.stderr)
-        return 1
-    return 0
+    return command_main(run, "model", (hinco.ModelError,))
 
 
 if __name__ == "__main__":

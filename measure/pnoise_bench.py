@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import netlist, waveforms
-from measure.spice import BenchError, code_setting, control, macro, number, setting, simulate, spiceinit
+from measure.spice import BenchError, command_main, code_setting, control, macro, number, setting, simulate, spiceinit
 from measure.oscillation import cycle_swing, rising_crossings
 from measure.phase_noise import (BOLTZMANN, TWO_PI, Isf, coil_dbc, cross_spectra, cycle_average, dbc, flicker_terms,
                                isf_from_injections, white_terms)
@@ -502,13 +502,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except (BenchError, OSError, ValueError, KeyError) as error:
-        message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"pnoise: {message}", file=sys.stderr)
-        return 1
-    return 0
+    return command_main(run, "pnoise")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -94,3 +95,14 @@ def simulate(folder, name, deck, products):
     missing = [product for product in products if not (folder / product).exists()]
     if missing:
         raise BenchError(f"ngspice {name} wrote no {', '.join(missing)} (see {log})")
+
+
+def command_main(run, name, errors=()):
+    """Run a command bench; a bench error, a bad or missing file or a garbled input is printed and gives exit code 1."""
+    try:
+        run()
+    except (BenchError, OSError, ValueError, KeyError, *errors) as error:
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"{name}: {message}", file=sys.stderr)
+        return 1
+    return 0

@@ -19,6 +19,9 @@ from scipy.optimize import brentq
 TWO_PI = 2 * np.pi
 
 
+COLUMNS = ("conductance", "capacitance", "current")
+
+
 class ModelError(ValueError):
     pass
 
@@ -28,6 +31,17 @@ def _axis(values, name, least=2):
     if values.ndim != 1 or values.size < least or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
         raise ModelError(f"the {name} axis needs {least} or more finite values in rising order")
     return values
+
+
+def _fit(record, shape, where, spline):
+    """Check the three columns of a record against its axes and fit each, so that record.at can evaluate them."""
+    record._splines = {}
+    for name in COLUMNS:
+        values = np.asarray(getattr(record, name), dtype=float)
+        if values.shape != shape or not np.all(np.isfinite(values)):
+            raise ModelError(f"the {name} does not match the {where}")
+        setattr(record, name, values)
+        record._splines[name] = spline(values)
 
 
 def _inside(value, axis, name):
@@ -47,17 +61,11 @@ class Curve:
         self.amplitude = _axis(self.amplitude, "amplitude")
         if self.current is None:
             self.current = np.zeros_like(self.amplitude)
-        self._splines = {}
-        for name in ("conductance", "capacitance", "current"):
-            values = np.asarray(getattr(self, name), dtype=float)
-            if values.shape != self.amplitude.shape or not np.all(np.isfinite(values)):
-                raise ModelError(f"the {name} does not match the amplitude axis")
-            setattr(self, name, values)
-            self._splines[name] = CubicSpline(self.amplitude, values)
+        _fit(self, self.amplitude.shape, "amplitude axis", lambda values: CubicSpline(self.amplitude, values))
 
     def at(self, amplitude):
         _inside(amplitude, self.amplitude, "amplitude")
-        return tuple(float(self._splines[name](amplitude)) for name in ("conductance", "capacitance", "current"))
+        return tuple(float(self._splines[name](amplitude)) for name in COLUMNS)
 
 
 @dataclass
@@ -75,19 +83,14 @@ class Surface:
         shape = (self.bias.size, self.amplitude.size)
         if self.current is None:
             self.current = np.zeros(shape)
-        self._splines = {}
-        for name in ("conductance", "capacitance", "current"):
-            values = np.asarray(getattr(self, name), dtype=float)
-            if values.shape != shape or not np.all(np.isfinite(values)):
-                raise ModelError(f"the {name} does not match the bias and amplitude axes")
-            setattr(self, name, values)
-            self._splines[name] = RectBivariateSpline(self.bias, self.amplitude, values,
-                                                      kx=min(3, shape[0] - 1), ky=min(3, shape[1] - 1))
+        _fit(self, shape, "bias and amplitude axes",
+             lambda values: RectBivariateSpline(self.bias, self.amplitude, values,
+                                                kx=min(3, shape[0] - 1), ky=min(3, shape[1] - 1)))
 
     def at(self, bias, amplitude):
         _inside(bias, self.bias, "bias")
         _inside(amplitude, self.amplitude, "amplitude")
-        return tuple(float(self._splines[name](bias, amplitude)[0, 0]) for name in ("conductance", "capacitance", "current"))
+        return tuple(float(self._splines[name](bias, amplitude)[0, 0]) for name in COLUMNS)
 
 
 @dataclass
