@@ -45,15 +45,25 @@ layout-plot: build/layout/hinco_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py \
 		-rd gds=build/layout/hinco_core.gds -rd out=doc/hinco_core_layout.png
 
+# sign-off configurations; signoff/hinco_circuit.toml is included by the first two and is none itself
+CONFIGS := hinco hinco_crossings hinco_core
+
+# The configurations run at once, so the two short ones share the cores with the main one's runs. The
+# main one takes every core, and its planted faults leave most of them idle near its end.
+CORES_hinco_crossings := 2
+CORES_hinco_core := 1
+
+.PHONY: $(addprefix signoff-,$(CONFIGS))
+
 # tests: pytest, then every sign-off configuration whole, then the open items
 test: all
 	python3 -m pytest -q tests
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%:
+	signoff run signoff/$*.toml $(if $(CORES_$*),-j $(CORES_$*))
 
 # the whole macro at typical, from power-down to ready
 typical: all

@@ -36,7 +36,8 @@ xldn out_n div_n vload 0 hinco_tspc_div2
 set num_threads=1
 save xdut.xana.tank_p xdut.xana.tank_n out_p div_p ready i(vdd) vdd xdut.core_pd
 + @n.xdut.xana.xhdr.xmh.nsg13_lv_pmos[ids]
-tran 5p 220n
+* ready comes near 115 ns, so the measurement below ends near 175 ns
+tran 5p 185n
 
 * after ready: 20 ns for the buffer's first edges, then 40 ns of measurement
 meas tran t_ready when v(ready)=0.6 rise=1

@@ -42,14 +42,6 @@ idm2 xdm.tank_n 0 ac 0.5
 icm1 0 xcm.tank_p ac 0.5
 icm2 0 xcm.tank_n ac 0.5
 
-* a probe pair that follows the dm copy's tank nodes, for the pair's own admittance and so the loop gain
-* the dm drive is a port current of 0.5 a, so the port admittance is 0.5 / zdm
-eprobe_p probe_src_p 0 xdm.tank_p 0 1
-eprobe_n probe_src_n 0 xdm.tank_n 0 1
-vprobe_p probe_src_p probe_p 0
-vprobe_n probe_src_n probe_n 0
-xprobe probe_p probe_n 0 hinco_pair
-
 * the coils alone, centre tap grounded, for their own q
 xcoil_dm cdm_p cdm_n 0 hinco_coils
 xcoil_cm ccm ccm 0 hinco_coils
@@ -62,7 +54,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdm.tank_p xdm.tank_n xcm.tank_p xcm.tank_n xcm.ct xcm.xcoil.tap cdm_p cdm_n ccm
-+ vprobe_p#branch vprobe_n#branch
 
 * coil q at f0 = 5 ghz (dm) and 2 f0 (cm)
 ac lin 3 4.9g 5.1g
@@ -96,10 +87,7 @@ foreach code 0 4 7
   ac lin 1301 3g 16g
   let zdm = v(xdm.tank_p) - v(xdm.tank_n)
   let zcm = (v(xcm.tank_p) + v(xcm.tank_n)) / 2
-  let ypair = (i(vprobe_p) - i(vprobe_n)) / 2 / zdm
-  let yrest = 0.5 / zdm - 1 / @rdamp[resistance] - ypair
   wrdata tank_dm_{$code}.txt zdm
-  wrdata tank_loop_{$code}.txt ypair yrest
   wrdata tank_cm_{$code}.txt zcm
 end
 

@@ -19,8 +19,8 @@ FOLDER = ROOT / "build/crossings"
 
 # each block's shortest bench; the system bench holds the whole macro rather than a block, so it stays out
 # longest first, so that the runs in flight end close together
-BENCHES = ("wake", "tuning", "pdown", "pushing", "tank", "bufstart", "bufloop")
-SHOWN = ("tank", "tuning", "wake", "bufstart", "bufloop", "pushing", "pdown")
+BENCHES = ("wake", "tuning", "pdown", "pushing", "tank", "startup", "bufstart", "bufloop")
+SHOWN = ("tank", "startup", "tuning", "wake", "bufstart", "bufloop", "pushing", "pdown")
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 JUDGED = re.compile(r"^([-+\d.e]+)(?: ([^(]*?))? \((.*)\) at ([^;]+)(?:; (.*))?$")

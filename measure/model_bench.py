@@ -46,6 +46,9 @@ CODE_POINTS = tuple((code, 0.6) for code in range(8)) + ((0, 0.2), (0, 1.0), (7,
 TUNES = (0.2, 0.4, 0.6, 0.8, 1.0)
 RECORD_TUNES = tuple(np.round(np.arange(0.2, 1.001, 0.1), 3))
 SETTLE = 12e-9
+# Every Newton step of a circuit waits for its slowest instance, and ngspice's cost grows faster than the
+# circuit, so a few instances a deck run about twice as fast as a whole group in one.
+CHUNK = 4
 WINDOW = 4e-9
 TANK = ("tank_p", "tank_n", "ct")
 
@@ -95,15 +98,15 @@ def routing(path):
     return found
 
 
-def tank_instance(key, code, tune, amplitude, supply, wiring, frequency=DRIVE):
-    """One whole tank, its differential voltage forced, each block behind two ammeters named v<key>_<block>_p and _n."""
+def tank_instance(key, code, tune, supply, wiring, source, about):
+    """One whole tank, its differential voltage set by a source, each block behind two ammeters v<key>_<block>_p and _n."""
     bits = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(3))
     nodes = {"tank_p": f"{key}_p", "tank_n": f"{key}_n", "ct": f"{key}_ct", "vss": "0"}
-    lines = [f"* tank {key}: code {code}, tune {tune:g} V, {amplitude:.4f} V peak",
+    lines = [f"* tank {key}: code {code}, tune {tune:g} V, {about}",
              f"v{key}_tune {key}_tune 0 {tune:.6f}",
              f"x{key}_hdr {supply} 0 {key}_ct lo hinco_header",
              f"x{key}_coil {key}_p {key}_n {key}_ct hinco_coils",
-             f"v{key}_dm {key}_p {key}_n dc 0 sin(0 {amplitude:.6f} {number(frequency)})"]
+             f"v{key}_dm {key}_p {key}_n {source}"]
     for block in BLOCKS:
         lines += [f"v{key}_{block}_p {key}_p {key}_{block}_p 0", f"v{key}_{block}_n {key}_n {key}_{block}_n 0"]
     pins = {block: (f"{key}_{block}_p", f"{key}_{block}_n") for block in BLOCKS}
@@ -122,6 +125,16 @@ def tank_instance(key, code, tune, amplitude, supply, wiring, frequency=DRIVE):
     # in the macro the kick's own device is on tank_n and its matching one on tank_p
     lines.append(f"x{key}_kick lo {minus} {plus} {supply} 0 hinco_kick")
     return lines
+
+
+def tank_setup(root, folder, header, cells):
+    """The decks' includes, with the core split into its blocks in core_parts.spice, and the wiring that the tanks take."""
+    _, parts = netlist.split_core(cells)
+    (folder / "core_parts.spice").write_text("\n\n".join(parts.values()) + "\n")
+    includes = [f'.include "{header}"', f'.include "{cells}"', f'.include "{folder / "core_parts.spice"}"',
+                f'.include "{root / "cells" / "hinco_analog.sp"}"',
+                f'.include "{root / "benches" / "loads" / "hinco_tspc_div2.sp"}"']
+    return includes, {"core": "wiring" in parts, "routing": routing(root / "cells" / "hinco_analog.sp")}
 
 
 def tank_deck(title, includes, instances, supplies, stop, product):
@@ -259,6 +272,20 @@ def preview(vdd):
     return [(f"p{index}", code, tune, PRESET * vdd, supply, DRIVE) for index, (code, tune, supply) in enumerate(points)]
 
 
+def decks(name, points):
+    """A group's instances in decks of CHUNK: [(deck name, instances)]."""
+    return [(f"tanks_{name}_{start // CHUNK}", points[start:start + CHUNK]) for start in range(0, len(points), CHUNK)]
+
+
+def tank_readings(folder, name, points):
+    """(instance, its blocks, its centre voltage) for every instance of a group, each deck's file read once."""
+    for deck, chunk in decks(name, points):
+        data = waveforms.read_waveforms(folder / f"{deck}.txt")
+        for point in chunk:
+            key, _, _, amplitude, _, frequency = point
+            yield (point, *tank_figures(data, key, amplitude, frequency))
+
+
 def drive_frequencies(folder, vdd, coil):
     """Each condition's oscillation frequency as the preview's capacitance gives it, the drive of its own runs.
 
@@ -266,10 +293,8 @@ def drive_frequencies(folder, vdd, coil):
     the implicit common-mode resonance sets, so each condition is driven near
     its own frequency rather than at one frequency for all.
     """
-    data = waveforms.read_waveforms(folder / "tanks_preview.txt")
     found = {}
-    for key, code, tune, amplitude, supply, frequency in preview(vdd):
-        blocks, _ = tank_figures(data, key, amplitude, frequency)
+    for (_, code, tune, _, supply, frequency), blocks, _ in tank_readings(folder, "preview", preview(vdd)):
         found[(code, tune, supply)] = hinco.resonance(coil, sum(value[1] for value in blocks.values()), frequency)
     return found
 
@@ -279,12 +304,14 @@ def supplies(vdd):
 
 
 def _tanks(folder, includes, vdd, wiring, name, points):
-    instances = [(key, tank_instance(key, code, tune, amplitude, supply, wiring, frequency))
-                 for key, code, tune, amplitude, supply, frequency in points]
+    # one stop time for the whole group, so that its decks hold the same periods as one deck would
     stop = PERIODS / min(point[-1] for point in points)
-    product = f"tanks_{name}.txt"
-    simulate(folder, f"tanks_{name}", tank_deck(f"blocks in a tank with its differential voltage forced, {name}",
-                                                includes, instances, supplies(vdd), stop, product), [product])
+    for deck, chunk in decks(name, points):
+        instances = [(key, tank_instance(key, code, tune, supply, wiring,
+                                         f"dc 0 sin(0 {amplitude:.6f} {number(frequency)})", f"{amplitude:.4f} V peak"))
+                     for key, code, tune, amplitude, supply, frequency in chunk]
+        title = f"blocks in a tank with its differential voltage forced, {name}"
+        simulate(folder, deck, tank_deck(title, includes, instances, supplies(vdd), stop, f"{deck}.txt"), [f"{deck}.txt"])
 
 
 def simulate_blocks(folder, includes, vdd, wiring):
@@ -307,9 +334,8 @@ def readings(folder, vdd):
     coil = coil_from(folder / "coil.txt")
     read = {}
     for name, points in conditions(vdd, drive_frequencies(folder, vdd, coil)).items():
-        data = waveforms.read_waveforms(folder / f"tanks_{name}.txt")
-        for key, code, tune, amplitude, level, frequency in points:
-            read[(code, tune, level, round(amplitude, 9))] = (amplitude, *tank_figures(data, key, amplitude, frequency))
+        for (_, code, tune, amplitude, level, _), blocks, centre in tank_readings(folder, name, points):
+            read[(code, tune, level, round(amplitude, 9))] = (amplitude, blocks, centre)
     return coil, kick_from(folder / "kick.txt", vdd), read
 
 
@@ -402,12 +428,7 @@ def run():
     started = clock.monotonic()
 
     # blocks in the tank
-    _, parts = netlist.split_core(cells)
-    (folder / "core_parts.spice").write_text("\n\n".join(parts.values()) + "\n")
-    includes = [f'.include "{header}"', f'.include "{cells}"', f'.include "{folder / "core_parts.spice"}"',
-                f'.include "{root / "cells" / "hinco_analog.sp"}"',
-                f'.include "{root / "benches" / "loads" / "hinco_tspc_div2.sp"}"']
-    wiring = {"core": "wiring" in parts, "routing": routing(root / "cells" / "hinco_analog.sp")}
+    includes, wiring = tank_setup(root, folder, header, cells)
     simulate_blocks(folder, includes, vdd, wiring)
     read_once = readings(folder, vdd)
     ledger = ledger_from(folder, vdd, read_once=read_once)

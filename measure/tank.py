@@ -164,15 +164,6 @@ def _oscillating(arguments):
         print(f"{name} = {value:.6g}")
 
 
-def _loop(arguments):
-    dm = waveforms.read_waveforms(waveforms.run_path(arguments.dm), min_rows=4)
-    loop = waveforms.read_waveforms(waveforms.run_path(arguments.loop), required=("ypair", "yrest"), min_rows=4)
-    if dm[dm.scale].shape != loop[loop.scale].shape or np.any(dm[dm.scale] != loop[loop.scale]):
-        raise ValueError("the impedance and admittance files do not share one frequency axis")
-    at, _ = resonance(dm[dm.scale], _impedance_column(dm, None))
-    print(f"loop_gain_code{arguments.code} = {loop_gain(loop[loop.scale], loop['ypair'], loop['yrest'], at):.6g}")
-
-
 def _q(arguments):
     _, q = resonance(*_read(arguments.file, arguments.signal), near=arguments.near)
     print(f"q_{arguments.mode} = {q:.6g}")
@@ -199,12 +190,6 @@ def _parser():
     oscillating.add_argument("--current", help="vector of the core current into the centre tap, in A")
     oscillating.add_argument("--cm-signal")
     oscillating.set_defaults(run=_oscillating)
-
-    loop = commands.add_parser("loop", help="loop_gain_codeN at the differential resonance")
-    loop.add_argument("--dm", required=True, help="differential impedance file")
-    loop.add_argument("--loop", required=True, help="file of the pair's admittance and the rest of the tank's")
-    loop.add_argument("--code", type=int, required=True, choices=range(8))
-    loop.set_defaults(run=_loop)
 
     q = commands.add_parser("q", help="q_dm or q_cm from one impedance file")
     q.add_argument("file")

@@ -220,27 +220,3 @@ def test_loop_gain():
         tank.loop_gain(frequency, pair, -rest, 5e9)
     with pytest.raises(ValueError):
         tank.loop_gain(frequency, pair.real, rest, 5e9)
-
-
-def write_loop(path, frequency, pair, rest):
-    with open(path, "w") as stream:
-        stream.write("frequency ypair ypair yrest yrest\n")
-        for f, y, z in zip(frequency, pair, rest):
-            stream.write(f"{f:.8e} {y.real:.8e} {y.imag:.8e} {z.real:.8e} {z.imag:.8e}\n")
-
-
-def test_loop_command(tmp_path, monkeypatch, capsys):
-    frequency = np.linspace(3e9, 7e9, 401)
-    pair = -(3e-3 + 1e-3 * (frequency - 3e9) / 4e9) + 0j
-    rest = 1e-3 + 0j * frequency
-    write_ac(tmp_path / "dm.txt", frequency, parallel_rlc(frequency, f0=5e9))
-    write_loop(tmp_path / "loop.txt", frequency, pair, rest)
-    write_loop(tmp_path / "short.txt", frequency[:-1], pair[:-1], rest[:-1])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert tank.main(["loop", "--dm", "dm.txt", "--loop", "loop.txt", "--code", "7"]) == 0
-    line = capsys.readouterr().out.strip()
-    assert line.startswith("loop_gain_code7 = ") and float(line.split(" = ")[1]) == pytest.approx(3.5, rel=1e-3)
-    assert tank.main(["loop", "--dm", "dm.txt", "--loop", "short.txt", "--code", "7"]) != 0
-    assert tank.main(["loop", "--dm", "dm.txt", "--loop", "dm.txt", "--code", "7"]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == "" and captured.err.count("measure.tank loop") == 2

@@ -191,7 +191,7 @@ own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the
 |---|---|
 | tuning | 17 transients of 12 ns, every code at tune 0.2 and 1.0 V and code 4 at 0.6 V, each started by the kick |
 | wake | the whole macro from power-down through the d_cosim sequencer to 62 ns after release |
-| system | the whole macro at a 40 MHz reference, 220 ns |
+| system | the whole macro at a 40 MHz reference, 185 ns |
 | pdown | the whole macro with the gate-level sequencer at transistor level, 300 ns |
 | pnoise | two settle transients of 6 ns (tune and tune + 0.1 V), two ISF transients with differential and common-mode injections taking turns, and four `.noise` runs at each of 16 bias points |
 | pushing | two transients of 15 ns |

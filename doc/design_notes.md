@@ -103,10 +103,17 @@ start-up gain with it, so it was dropped. The wider header is kept for its start
 The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
 extracted core's figures are in the README.
 
-The pair is sized for a small-signal loop gain of 2 at slow_cold and code 7. The tank bench measures it at the
-awake operating point as the pair's negative conductance over the rest of the tank's loss at the differential
-resonance. The pair's admittance comes from a probe copy of `hinco_pair` that follows the tank nodes, and the rest
-from the differential impedance of the whole awake macro. With the 60 um header it read 1.89 at slow_cold and
+The pair is sized for a small-signal loop gain of 2 at slow_cold and code 7: the pair's negative conductance over
+the rest of the tank's loss, both real parts of differential admittances at the differential resonance, at the
+awake operating point of code 7 and tune 0.6 V. The startup bench measures both on one netlist, the extracted core
+in CI. It splits the core's netlist into its blocks as the model bench does and builds the whole awake tank (coils,
+header, pair, varactors, bank, wiring, buffer with its divider loads, kick) with each block behind its own
+ammeters. A floating AC source sets the differential voltage and leaves the common mode free. The pair's admittance
+is the current of its ammeters, the rest of the tank's is the source's current less the pair's, and both are read
+where the whole tank's susceptance rises through zero. No operating-point sum of device conductances enters. Until
+the startup bench, the tank bench took the pair's admittance from a probe copy of the pair's schematic and the rest
+from the extracted macro, which mixed two circuits (design review E-3). The figures below were made that way on the
+schematic, where both are one circuit. With the 60 um header it read 1.89 at slow_cold and
 code 7, because the bank's hv switches have little overdrive at 1.08 V and -40 C and their on-state loss counts
 fully at code 7. A 46 um pair reached 2.03 but moved the band down by 3.4%, which left only 77 MHz of margin on
 band_high at fast_hot. A header of twice the width lifts the centre tap by about 0.06 V instead, with less band
