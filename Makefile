@@ -94,3 +94,9 @@ datasheet:
 	@test -n "$(ROOT)" -a -n "$(RUN)" || { echo 'usage: make datasheet ROOT=CLONE RUN="the CI run of COMMIT"'; exit 1; }
 	python3 doc/make_datasheet_plots.py --root $(ROOT)
 	python3 doc/make_datasheet.py --root $(ROOT) --run "$(RUN)"
+
+# the README's bench-time table from a complete make test in ROOT, with one more run of each bench there for its CPU time
+.PHONY: bench-times
+bench-times:
+	@test -n "$(ROOT)" -a -n "$(RUN)" || { echo 'usage: make bench-times ROOT=CLONE RUN="the CI run of COMMIT"'; exit 1; }
+	python3 doc/make_bench_times.py --root $(ROOT) --run "$(RUN)" --jobs $(JOBS)

@@ -47,8 +47,8 @@ TUNES = (0.2, 0.4, 0.6, 0.8, 1.0)
 RECORD_TUNES = tuple(np.round(np.arange(0.2, 1.001, 0.1), 3))
 SETTLE = 12e-9
 # Every Newton step of a circuit waits for its slowest instance, and ngspice's cost grows faster than the
-# circuit, so a few instances a deck run about twice as fast as a whole group in one.
-CHUNK = 4
+# circuit, so one instance a deck runs a group in about 60% of the time that one deck of them all takes.
+CHUNK = 1
 WINDOW = 4e-9
 TANK = ("tank_p", "tank_n", "ct")
 
