@@ -117,8 +117,10 @@ error and power:
 
     make typical
 
-The tests: builds everything from source, runs pytest, then runs `signoff run` whole on each configuration in
-`signoff/`, then prints the open items of `signoff/pending`:
+The tests: builds everything from source, runs pytest, then runs `signoff run` whole on each configuration
+(`signoff/hinco.toml`, `signoff/hinco_crossings.toml` and `signoff/hinco_core.toml`, all three at once), then prints
+the open items of `signoff/pending`. The first two include `signoff/hinco_circuit.toml`, the circuit's cells, spice
+options and tuning bench, which is no configuration itself:
 
     make test
 
@@ -142,11 +144,14 @@ The sequencer through the stock OpenROAD flow alone, into `build/flow`:
     make flow
 
 The datasheet's tables and plots, and the results and bench-time tables of this file, from the build folder of a
-complete `make test` (CLONE is that project root):
+complete `make test` (CLONE is that project root). The bench times also run every bench once more in CLONE for its
+CPU time, so nothing else should run meanwhile:
 
     make datasheet ROOT=CLONE RUN="the clean-clone CI run of COMMIT"
 
     python3 doc/make_results.py --root CLONE --run "the clean-clone CI run of COMMIT"
+
+    make bench-times ROOT=CLONE RUN="the clean-clone CI run of COMMIT" JOBS=4
 
 The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, Icarus
 Verilog, Yosys, KLayout, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
@@ -197,7 +202,8 @@ own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the
 | pushing | two transients of 15 ns |
 | bufstart | the buffer at release with a bench tank drive |
 | bufloop | one AC run |
-| tank | AC runs of the coils, of two macro copies and of a probe pair at codes 0, 4 and 7, and a 10 ns transient of the kicked copy |
+| tank | AC runs of the coils and of two macro copies at codes 0, 4 and 7, and a 10 ns transient of the kicked copy |
+| startup | one AC run of two whole awake tanks (codes 0 and 7, tune 0.6 V), the core split into its blocks, each behind its own ammeters |
 | model | the blocks in 93 whole-tank transients of 1.2 ns with the differential voltage forced (a preview of each of 11 conditions, then code 4 at tune 0.6 V, codes 0, 1, 2 and 7 and four more tunes at eight amplitudes each, the supply 50 mV either side at five), an AC run of the coils, one kick pulse, then 12 transients of 12 ns of the macro (every code at tune 0.6 V, codes 0 and 7 at the tune ends) |
 | seqstale | the Icarus testbench of runt and short en pulses |
 | seqbench | the self-checking Icarus testbench around a reference model: random en, rst_n and wait with a fixed seed, rst_n in every state, the exact ready edge for wait 0, 1 and 15 at 10 and 100 MHz |
