@@ -10,7 +10,9 @@ read the same way (the layout script, the DRC and LVS reports, Magic's extracted
 each net, and the benches' runs on the extraction), which gave R-7 to R-11, and its runs at the crossings of the
 specification's ranges gave R-12. The behavioural model, its bench and the sequencer's benches and flow were read
 the same way (the model's ledger against waveforms of the macro at typical and slow_cold, the block runs' currents,
-the flow's timing reports), which gave M-1 to M-9. Each finding is
+the flow's timing reports), which gave M-1 to M-9. The state before the model was read once more (the core's
+netlists, the layout script and its picture, the crossings record, the design notes, the CI report and a wake
+waveform at slow_cold, code 7, tune 0.2 V), which gave E-1 to E-4. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -189,17 +191,16 @@ kept here with the fix and the test or run that covers it in this release. A run
        conductance than the schematic's multi-finger device (-2.54 against -2.31 mS at code 0, typical), so the
        loop gain and swing on the extraction are higher than on the schematic.
      - The rows are judged on the extraction, as the specification asks, and the stress row covers the larger
-       swing. The tank bench's probe pair is the schematic's, so its loop gain on the extraction counts the
-       extracted pair's extra conductance as less loss in the rest of the tank, which reads high. The design notes
-       give the schematic core's loop gain beside it as the lower figure.
-     - ``core`` bench figure ``g_dm_code0_ms``; ``wake`` row ``stress``; ``tank`` row ``startup_loop_gain``
+       swing. The loop gain is measured on the extracted tank alone since E-3.
+     - ``core`` bench figure ``g_dm_code0_ms``; ``wake`` row ``stress``; ``startup`` row ``startup_loop_gain``
    * - R-10
      - minor
      - Probes by schematic hierarchy (``xcore.xbank.xu0.side_p``) do not exist in the flat extraction, and units
        of one code can't be told apart in the match, so their inner nets lose their names.
      - The wake bench probes the extracted names (``xcore.xbank_xu0_side_p``) and the layout labels the two probed
-       units. The tank bench's probe pair and the ledger take the blocks' schematics, listed as cells of their own.
-     - ``wake`` bench (a missing vector voids the run); ``ledger`` and ``tank`` benches
+       units. The ledger takes the blocks' schematics, listed as cells of their own, and the model and startup
+       benches split the extracted core into its blocks by their devices' connections.
+     - ``wake`` bench (a missing vector voids the run); ``ledger``, ``model`` and ``startup`` benches
    * - R-11
      - minor
      - A planted slip in the layout must be caught: a unit drawn on the wrong code's lines.

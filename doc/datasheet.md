@@ -296,9 +296,10 @@ Beyond that list, the following has not been measured or is an estimate:
 - Phase noise is an estimate from `.noise` and measured ISFs, at 1 MHz offset only.
 - Mismatch is run in CI at typical only, with 8 samples for the code overlap and the wake-up. The code overlap of
   32 samples at slow_cold was run once outside CI (design notes, Code overlap under mismatch).
-- The crossings of the specification's ranges (slow transistors with fast passives, fast transistors at low supply
-  and so on) were run once outside CI on 1ef581d, with every row of those benches met (design notes, Crossings).
-  They are not rows of CI.
+- At the two crossings of transistors against passives (slow transistors with fast passives, fast transistors with
+  slow passives) the tuning bench's band, overlap and swing are CI rows (`signoff/hinco_crossings.toml`). Every
+  other bench was run at the four crossings of the specification's ranges once outside CI on 1ef581d, with every
+  row of those benches met (design notes, Crossings).
 - The drain-to-bulk and source-to-bulk maxima of the hv model cards and the lv rating of the core header are not
   held by any row (see Device stress).
 - The coils are a lumped model with the stated Q. No drawn inductor has been simulated.

@@ -237,6 +237,12 @@ Every row of these benches was met at every crossing. At the two ss crossings th
 1.32 V). Since signoff sim takes so small a figure for a missing unit prefix, the pdown bench lists i_pd_ua in
 `as_printed`.
 
+The two crossings of transistors against passives hold the band's least margins, so they are rows of CI.
+`signoff/hinco_crossings.toml` runs the tuning bench alone at slow_cold_fast_passives and fast_hot_slow_passives
+with the specification's limits for band_low, band_high, code_overlap and swing. It includes
+`signoff/hinco_circuit.toml` (the cells, spice options and tuning bench), which `signoff/hinco.toml` includes too,
+so both configurations simulate one circuit. Its figures in CI are in the README.
+
 ## Buffer divider
 
 The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
