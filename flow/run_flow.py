@@ -50,6 +50,8 @@ report_worst_slack -{delay} -digits 4
 """
 
 FLOW_FOLDERS = ("logs", "objects", "reports", "results", "synthesis")
+# what a calling make passes down to the makes it starts
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 
 class FlowError(RuntimeError):
@@ -157,6 +159,11 @@ def prepare(work):
         shutil.rmtree(work / name, ignore_errors=True)
 
 
+def flow_environment(environment):
+    """The environment without what a calling make passes down, so that the stock flow runs serially."""
+    return {name: value for name, value in environment.items() if name not in MAKE_VARIABLES}
+
+
 def run_flow(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
@@ -173,12 +180,14 @@ def run_flow(work):
     except SynthesisError as error:
         raise FlowError(str(error)) from None
 
-    # make runs in a session of its own, so that a time-out ends the tools it started too
+    # make runs in a session of its own, so that a time-out ends the tools it started too. It runs serially:
+    # the stock Makefile has no rule for 2_1_floorplan.sdc, which the floorplan step writes beside its odb, so
+    # the -j of a make that called this script, passed down in MAKEFLAGS, would ask for it before it is written.
     log = work / "flow.log"
     command = ["make", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
     with open(log, "w") as stream:
-        process = subprocess.Popen(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
+        process = subprocess.Popen(command, cwd=work, env=flow_environment(os.environ), stdout=stream,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
         try:
             status = process.wait(timeout=FLOW_TIMEOUT)
         except subprocess.TimeoutExpired:

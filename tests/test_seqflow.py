@@ -92,3 +92,8 @@ def test_garbled_timing_session_raises(old, new):
 def test_hold_line_is_not_read_as_setup():
     with pytest.raises(run_flow.FlowError):
         run_flow.session_slack(text("seqflow_timing_fast.log"), "max")
+
+
+def test_flow_runs_serially_under_a_parallel_make():
+    calling = {"PATH": "/usr/bin", "MAKEFLAGS": "-j3 --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j3", "MAKELEVEL": "1"}
+    assert run_flow.flow_environment(calling) == {"PATH": "/usr/bin"}

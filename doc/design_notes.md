@@ -482,3 +482,4 @@ Centre tap at 1.252 V.
 | Sequencer clock gate's enable untimed | OpenSTA infers no clock-gating check on the kit AND gate, and a data check lined up the wrong edges (-6.7 ns) | set_max_delay of half the period less 0.1 ns and set_min_delay 0 to the gate's B pin |
 | Sequencer hold slack 0.080 ns at the fast corner | The flow repairs hold with the platform's Liberty and no derate, so a 0.1 ns margin was nearly used up by the 5% derate | HOLD_SLACK_MARGIN 0.2, hold slack 0.165 ns |
 | Planted coil slip not caught at fast_hot | With L_dm typed 5.47 nH the amplitude at fast_hot settled above the model's grid of 2.2 vdd, so the model bench stopped without figures | Amplitude grid to 2.6 vdd |
+| Sequencer flow stopped at once in CI ('No rule to make target 2_1_floorplan.sdc') | `make test` ran the three configurations with -j 3, and the flow's make took that -j from MAKEFLAGS; the stock Makefile has no rule for 2_1_floorplan.sdc, which the floorplan step writes beside its odb, so a parallel make asked for it first | The flow script starts the stock flow without the calling make's MAKEFLAGS, so it runs serially |
