@@ -277,3 +277,59 @@ kept here with the fix and the test or run that covers it in this release. A run
        read as a run that gave no value rather than a missed row.
      - The amplitude grid reaches 2.6 vdd, so a tank of higher Q than the design's still settles inside it.
      - ``signoff/hinco.toml`` fault entry ``coil_inductance_typed``, row ``model_band_high`` at every corner
+   * - E-1
+     - serious
+     - The README's results table was made with L_dm at 4.5 nH from a sign-off run stopped after its tuning runs
+       and its first 14 wake runs, while the coils ship at 4.57 nH. The complete CI run of that commit read
+       band_low 4564.0 MHz at fast_hot against the table's 4600, band_high 5321.7 against 5364 and the typical
+       frequency 4876.0 against 4915 MHz.
+     - The README's results tables are written by ``doc/make_results.py`` from each configuration's
+       ``spec/values.csv`` and ``report.json`` in the build folder of one complete clean-clone CI run, and the
+       datasheet's CI figures by ``make datasheet`` from the same folder; both name the run. Later commits change
+       documents only.
+     - README, Results, from the clean-clone CI run of 3a80186, the last commit that changed what sign-off
+       reads; the datasheet's CI figures from the same run
+   * - E-2
+     - serious
+     - The band's least margins were at the crossings of transistors against passives (band_low 4771.5 MHz at ss,
+       1.08 V, -40 C with bcs passives, band_high 5226.2 MHz at ff, 1.32 V, 85 C with wcs passives, the least code
+       overlap 36.6 MHz there too), run once outside CI, and no CI row judged them. The mended band case stood on
+       the pending list as a met figure.
+     - ``signoff/hinco_crossings.toml`` runs the tuning bench alone at the two crossings, with the specification's
+       limits for band_low, band_high, code_overlap and swing. It shares the cells, spice options and tuning bench
+       with ``signoff/hinco.toml`` through ``signoff/hinco_circuit.toml``, which the Makefile does not run as a
+       configuration, and its runs share the cores with the main configuration's. The crossing case left the
+       pending list.
+     - ``signoff/hinco_crossings.toml``, ``tuning`` rows at slow_cold_fast_passives and fast_hot_slow_passives
+       (clean-clone CI run of 3a80186: band_low 4771.5 MHz at slow_cold_fast_passives, band_high 5226.2 MHz
+       and code_overlap 36.62 MHz at fast_hot_slow_passives, swing 3.66 Vpp at slow_cold_fast_passives)
+   * - E-3
+     - minor
+     - The start-up loop gain was the negative conductance of a probe copy of the pair's schematic over the rest of
+       the extracted tank's loss, a mix of two circuits (2.46 at slow_cold, code 7; 2.02 on the schematic core).
+     - The ``startup`` bench runs one AC analysis of two whole awake tanks (codes 0 and 7, tune 0.6 V) with the
+       extracted core split into its blocks by their devices' connections. The pair sits behind its own ammeters,
+       so the pair's admittance and that of the rest of the tank (the source's current less the pair's) are both
+       read from the extracted netlist, as real parts where the total susceptance rises through zero. No
+       operating-point conductance is summed.
+     - ``startup`` bench, row ``startup_loop_gain`` (at least 2) at every corner (clean-clone CI run of
+       3a80186: 3.12 at typical, 2.29 at slow_cold, 3.63 at fast_hot)
+   * - E-4
+     - minor
+     - The README gave 87 minutes for CI from a run that shared the machine with other work; the same commit's
+       clean-clone CI took 41 minutes on 8 cores alone.
+     - The CI time and the bench table come from a clean-clone CI run with nothing else running, and the table
+       gives each bench's CPU time of one run as ``make crossings`` measures it (``make bench-times``). To bring the
+       time down: the model bench's tank decks run one instance a deck (``signoff sim`` of the model bench at
+       typical, 513 s against the 908 s of its run in the CI of 3ccda17) and the system bench ends after its
+       measurement (185 ns against 220 ns, figures unchanged in ``signoff sim`` of the system bench at typical); a
+       looser ngspice tolerance (reltol 1e-3) was tried in ``signoff sim`` of the wake run at slow_cold, code 7,
+       tune 0.2 V and rejected, since it moved t_wake from 6.72 to 7.18 ns; the wake runs keep their final 20 ns
+       window after the 40 ns limit. The
+       clean-clone CI run of 3a80186 took 3182 s (53 minutes), against 4704 s for 3ccda17, still over the aim:
+       its runs hold about 16,000 s of CPU and the planted faults' runs about 1,400 s more, 36 minutes on 8 cores
+       without an idle core, and signoff ran the model bench late (in the locked rows' order) and the coil slip's
+       three model runs two at a time after the spec checks. An earlier clean-clone run of the same benches on
+       6d1bb04 took 3997 s and failed its seqflow rows (design notes, Design failures).
+     - README, CI time and bench times, from the clean-clone CI run of 3a80186 and ``make bench-times`` in
+       its clone
