@@ -1,4 +1,5 @@
 """Pieces shared by the generators of the design notes, the README and the datasheet."""
+import os
 import re
 import subprocess
 import sys
@@ -14,6 +15,13 @@ LOGGED = re.compile(r"^([a-z]\w*) = (.*)$")
 
 def command(bench, corner, *options, config=CONFIG, samples=0):
     return ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), *options]
+
+
+def timed(line, cwd, output, error):
+    """Exit code and CPU time (user and system, with every process it waited for) of one command."""
+    process = subprocess.Popen(line, cwd=cwd, stdout=output, stderr=error)
+    _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def summaries(bench, corner, output):

@@ -8,13 +8,12 @@ wall time. Each bench is then run once more in CLONE by `signoff sim` at one cor
 Nothing else should run on the machine meanwhile.
 """
 import argparse
-import os
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from generated import ROOT, run_all, write_section
+from generated import ROOT, command, run_all, timed, write_section
 
 README = ROOT / "README.md"
 CONFIGS = ("hinco", "hinco_crossings", "hinco_core")
@@ -27,16 +26,16 @@ def ci_runs(root, config):
         sys.exit(f"{spec} is missing")
     found = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        folders = sorted(path for path in bench.iterdir() if path.is_dir())
         spans = []
-        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+        for folder in folders:
             # links (the d_cosim library) carry the time of their target
             stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
             if stamps:
                 spans.append(max(stamps) - min(stamps))
         if not spans:
             sys.exit(f"{bench} holds no run")
-        first = sorted(path.name for path in bench.iterdir() if path.is_dir())[0]
-        found[bench.name] = (first, len(spans), max(spans))
+        found[bench.name] = (folders[0].name, len(spans), max(spans))
     return found
 
 
@@ -58,18 +57,16 @@ def corners_of(root, config):
 
 def measure(root, config, bench, corner):
     out = Path("build/bench_times") / config / bench
-    line = ["signoff", "sim", f"signoff/{config}.toml", bench, "--corner", corner, "--samples", "0",
-            "-j", "1", "--out", str(out)]
+    line = command(bench, corner, "-j", "1", "--out", str(out), config=f"signoff/{config}.toml")
     log = root / "build/bench_times" / config / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as output:
-        process = subprocess.Popen(line, cwd=root, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
+        code, cpu = timed(line, root, output, subprocess.STDOUT)
     runs = root / out / "spec" / bench
     made = len([path for path in runs.iterdir() if path.is_dir()]) if runs.is_dir() else 0
     if made == 0:
-        sys.exit(f"{' '.join(line)} made no run (exit {os.waitstatus_to_exitcode(status)}, see {log})")
-    return usage.ru_utime + usage.ru_stime, made
+        sys.exit(f"{' '.join(line)} made no run (exit {code}, see {log})")
+    return cpu, made
 
 
 def main():

@@ -4,13 +4,11 @@ A bench that fails is recorded with signoff's message, and the other benches sti
 """
 import argparse
 import json
-import os
 import re
-import subprocess
 import sys
 import tomllib
 
-from generated import ROOT, command, figures, run_all, summaries
+from generated import ROOT, command, figures, run_all, summaries, timed
 
 CONFIG = "doc/crossings.toml"
 LIMITS = ("signoff/hinco.limits.toml", "signoff/hinco.toml")
@@ -51,10 +49,9 @@ def run(corner, bench):
     line = command(bench, corner, "-j", "1", "--out", str(out), config=CONFIG)
     log, errors = folder / f"{bench}.log", folder / f"{bench}.err"
     with open(log, "w") as output, open(errors, "w") as error:
-        process = subprocess.Popen(line, cwd=ROOT, stdout=output, stderr=error)
-        _, status, usage = os.wait4(process.pid, 0)
-    result = read(corner, bench, log.read_text(), errors.read_text(), os.waitstatus_to_exitcode(status))
-    result["cpu"] = usage.ru_utime + usage.ru_stime
+        code, cpu = timed(line, ROOT, output, error)
+    result = read(corner, bench, log.read_text(), errors.read_text(), code)
+    result["cpu"] = cpu
     return result
 
 
