@@ -34,16 +34,18 @@ $(SEQ)/hinco_seq_gates.sp: flow/gates_to_spice.py $(SEQ)/hinco_seq_gates.v
 flow:
 	python3 flow/run_flow.py
 
-# the core's GDS from the kit's PCells
-layout: build/layout/hinco_core.gds
+# every drawn block's GDS from the kit's PCells, one script a block
+BLOCKS := $(basename $(notdir $(wildcard layout/hinco_*.py)))
+layout: $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
-build/layout/hinco_core.gds: layout/hinco_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hinco_core.py -rd out=$@
+build/layout/%.gds: layout/%.py layout/drawing.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
 
-# the drawn core's picture in the design notes
-layout-plot: build/layout/hinco_core.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py \
-		-rd gds=build/layout/hinco_core.gds -rd out=doc/hinco_core_layout.png
+# the drawn blocks' pictures in the design notes
+layout-plot: $(patsubst %,doc/%_layout.png,$(BLOCKS))
+
+doc/%_layout.png: build/layout/%.gds doc/make_layout_plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
 
 # sign-off configurations; signoff/hinco_circuit.toml is included by the first two and is none itself
 CONFIGS := hinco hinco_crossings hinco_core
