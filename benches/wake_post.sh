@@ -35,5 +35,13 @@ pairs() {
 python3 -m measure.oscillation wake wake.txt --release-signal xdut.core_pd --plus $top.tank_p --minus $top.tank_n $(pairs "$tank")
 python3 -m measure.oscillation vmax wake.txt --name vgs_lv_max_v $(pairs "$lv")
 
+# on bank units' side nodes against their bias, one period's mean from 1 ns after release
+sides=""
+for unit in xu0:0 xu2a:2; do
+    sides="$sides ${bank}${unit%:*}_side_p:${bank}bias${unit#*:} ${bank}${unit%:*}_side_n:${bank}bias${unit#*:}"
+done
+python3 -m measure.oscillation departure wake.txt --release-signal xdut.core_pd --delay 1e-9 --average 0.2e-9 \
+    --name bank_side_mv $(pairs "$sides")
+
 # vtune departure after release, averaged over about one period of the tank
 python3 -m measure.oscillation step wake.txt --release-signal xdut.core_pd --signal vtune --average 0.2e-9 --name vtune_step_mv

@@ -8,6 +8,10 @@ xsw side_p gate side_n vss sg13_hv_nmos w=44u l=0.45u ng=8
 
 * side nodes at vdd when off, at 0 when on, with no static current
 * 80 kohm keeps the bias path's loss near 4% of the tank's
+* the pull-downs return the on side nodes to 0 within a ns of the release's step in the tank's dc,
+* which the 80 kohm alone took over 10 ns; at 2u they add 0.24 ff off and no loss at f0
+xpp side_p gate vss vss sg13_hv_nmos w=2u l=0.45u
+xpn side_n gate vss vss sg13_hv_nmos w=2u l=0.45u
 xra side_p bias vss rppd w=0.5u l=150u
 xrb side_n bias vss rppd w=0.5u l=150u
 .ends hinco_bank_unit

@@ -1,21 +1,16 @@
 # klayout -zz -r layout/hinco_core.py -rd out=build/layout/hinco_core.gds
 import os
+import sys
+
 import pya
 
-PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
-STDCELLS = PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, Frame  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "Via1": (19, 0),
-    "Via2": (29, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("hinco_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("hinco_core")
+top = drawing.top
+pcell = drawing.pcell
+label = drawing.label
 
 # tank spines and bank capacitors share this axis on each side
 XC = 8.12
@@ -25,6 +20,7 @@ PITCH = 0.83
 Y_VARACTOR = -16.0
 Y_BANK = -25.0
 ROW = 9.0
+PULL_DOWN_W = 2.0
 Y_GATE_JOG = (-82.0, -82.0, -81.4)
 Y_CELLS = -83.0
 Y_BIAS = (-88.0, -88.8, -89.6)
@@ -39,58 +35,8 @@ X_GATE_LINE = (-1.66, 0.0, 1.66)
 X_BIAS_LINE = (43.2, 44.2, 45.2)
 
 
-class Frame:
-    """Draws through one transformation, so a mirrored half is drawn as the plain one."""
-
-    def __init__(self, trans=None):
-        self.trans = trans or pya.DTrans()
-
-    def rect(self, name, x1, y1, x2, y2):
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        top.shapes(layer[name]).insert(box.transformed(self.trans))
-
-    def place(self, cell, x, y, turn=None):
-        trans = self.trans * pya.DTrans(pya.DVector(x, y)) * (turn or pya.DTrans())
-        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-
-    def via(self, bottom, top_layer, x, y, columns=1, rows=1):
-        stack = layout.create_cell("via_stack", "SG13_dev", {
-            "b_layer": bottom, "t_layer": top_layer, "vn_columns": columns, "vn_rows": rows,
-            "vt1_columns": min(columns, 2), "vt1_rows": min(rows, 2)})
-        self.place(stack, x, y)
-
-        # one-via stacks leave pads under the minimum area on the layers between
-        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-        if columns == 1 and rows == 1 and bottom in order and top_layer in order:
-            for name in order[order.index(bottom) + 1:order.index(top_layer)]:
-                self.rect(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-PLAIN = Frame()
-MIRROR = Frame(pya.DTrans(pya.DTrans.M90))
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise SystemExit(f"no PCell {name}")
-    return cell
-
-
-def pins(cell):
-    """Metal1 pin boxes of a PCell, in its own coordinates."""
-    found = []
-    shapes = cell.begin_shapes_rec(layout.layer(8, 2))
-    while not shapes.at_end():
-        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return found
-
-
-def label(name, text, box):
-    number, _ = LAYERS[name]
-    top.shapes(layout.layer(number, 2)).insert(box)
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, box.center().x, box.center().y))
+PLAIN = Frame(drawing)
+MIRROR = Frame(drawing, pya.DTrans(pya.DTrans.M90))
 
 
 def nmos(frame, x0, y0, width, fingers):
@@ -119,16 +65,8 @@ def riser(frame, x, y_edge, inward, y_to, width=0.29):
     """
     frame.rect("Metal1", x - 0.145, y_edge, x + 0.145, y_edge + inward * 0.9)
     for depth in (0.245, 0.655):
-        via1(frame, x, y_edge + inward * depth)
+        frame.via1(x, y_edge + inward * depth)
     frame.rect("Metal2", x - width / 2, y_edge + inward * 0.9, x + width / 2, y_to)
-
-
-def via1(frame, x, y):
-    frame.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via2(frame, x, y):
-    frame.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def down_to_bar(frame, strips, y0):
@@ -164,18 +102,18 @@ def pair_row(frame, sequence, roles):
         frame.rect("Metal2", first - 0.4, finger - 0.9, second + 0.145, finger)
         frame.rect("Metal2", first - 0.4, finger - 0.9, first + 0.4, drain_bus + 0.25)
         for offset in (-0.21, 0.21):
-            via2(frame, first + offset, drain_bus)
-        via1(frame, second, gate_y)
+            frame.via2(first + offset, drain_bus)
+        frame.via1(second, gate_y)
         frame.rect("Metal2", second - 0.145, gate_y - 0.145, second + 0.145, gate_bus + 0.25)
-        via2(frame, second, gate_bus)
+        frame.via2(second, gate_bus)
         x += 4.62
     down_to_bar(frame, sorted(sources), 0.0)
 
 
 def pair():
     low, high = 6.45, 7.45
-    upper = Frame(pya.DTrans(pya.DVector(0, 2.0)))
-    lower = Frame(pya.DTrans(pya.DTrans.M0, pya.DVector(0, -2.0)))
+    upper = Frame(drawing, pya.DTrans(pya.DVector(0, 2.0)))
+    lower = Frame(drawing, pya.DTrans(pya.DTrans.M0, pya.DVector(0, -2.0)))
 
     # half a (drain tank_p) and half b (drain tank_n); the mirrored row swaps the buses
     for frame, sequence, p_bus, n_bus in ((upper, "ab", low, high), (lower, "ba", high, low)):
@@ -223,10 +161,10 @@ def bank_row(y0, code, name=None):
     for i, strip in enumerate(strips):
         if i % 2:
             riser(PLAIN, strip, top_y, -1, upper + 0.25)
-            via2(PLAIN, strip, upper)
+            PLAIN.via2(strip, upper)
         else:
             riser(PLAIN, strip, y0, 1, lower - 0.25)
-            via2(PLAIN, strip, lower)
+            PLAIN.via2(strip, lower)
     y_cap = y0 + 3.6
     PLAIN.rect("Metal3", -5.35, upper - 0.25, strips[-2] + 0.2, upper + 0.25)
     PLAIN.rect("Metal3", -5.35, y_cap - 0.3, -4.65, upper + 0.25)
@@ -234,7 +172,7 @@ def bank_row(y0, code, name=None):
     PLAIN.rect("Metal3", 4.65, lower - 0.25, 5.35, y_cap + 0.3)
     if name:
         for net, y in (("side_p", upper), ("side_n", lower)):
-            top.shapes(layout.layer(30, 25)).insert(pya.DText(f"xbank/{name}/{net}", 0.0, y))
+            top.shapes(drawing.layout.layer(30, 25)).insert(pya.DText(f"xbank/{name}/{net}", 0.0, y))
 
     for frame in (PLAIN, MIRROR):
         frame.place(pcell("cmim", w="4.9u", l="4.9u"), -XC - 2.45, y_cap - 2.45)
@@ -244,7 +182,7 @@ def bank_row(y0, code, name=None):
     # the resistor's near end meets the plate's outer edge, its far end the code's bias line
     resistor = pcell("rppd", w="0.5u", l="28.92u", b=4, ps="0.35u")
     turn = pya.DTrans(pya.DTrans.R90)
-    near, far = sorted((box.transformed(turn) for box in pins(resistor)), key=lambda box: -box.center().x)
+    near, far = sorted((box.transformed(turn) for box in drawing.pins(resistor)), key=lambda box: -box.center().x)
     x_r, y_r = -11.6 - near.center().x, y0 + 1.7 - near.center().y
     near_y, bias_y = near.center().y + y_r, far.center().y + y_r
     for frame in (PLAIN, MIRROR):
@@ -254,18 +192,31 @@ def bank_row(y0, code, name=None):
         x_bias = -X_BIAS_LINE[code]
         frame.rect("Metal1", x_bias, far.bottom + y_r, far.right + x_r, far.top + y_r)
         frame.via("Metal1", "Metal3", x_bias, bias_y)
+
+    # side-node pull-downs, mirrored below the plates: drain into the plate's rim, source to the tie line,
+    # gate by metal2 across the switch's middle, where its risers leave room, to the code's gate line
+    y_pull = y0 - 0.4 - PULL_DOWN_W
+    x_pull = -7.4
+    PLAIN.rect("Metal2", -5.9 - 0.13, y0 + 2.37, 5.9 + 0.13, y0 + 2.63)
+    PLAIN.via("Metal2", "Metal4", X_GATE_LINE[code], y0 + 2.5)
+    for frame in (PLAIN, MIRROR):
+        (drain, source), (gate,), _ = nmos(frame, x_pull, y_pull, PULL_DOWN_W, 1)
+        frame.rect("Metal1", drain - 0.08, y0 - 0.4, drain + 0.08, y0 + 0.55)
+        frame.via("Metal1", "Metal5", drain, y0 + 0.55)
+        frame.rect("Metal1", source - 0.08, y0 - 1.55, -4.3, y0 - 1.25)
+
+        frame.rect("GatPoly", gate - 0.225, y_pull - 0.86, gate + 0.225, y_pull - 0.1)
+        frame.rect("Cont", gate - 0.08, y_pull - 0.76, gate + 0.08, y_pull - 0.6)
+        frame.rect("Metal1", gate - 0.2, y_pull - 0.86, gate + 0.2, y_pull - 0.5)
+        frame.via1(gate, y_pull - 0.68)
+        frame.rect("Metal2", gate - 0.2, y_pull - 0.81, -5.9 + 0.13, y_pull - 0.55)
+        frame.rect("Metal2", -5.9 - 0.13, y_pull - 0.81, -5.9 + 0.13, y0 + 2.63)
     return gate_y, bias_y
 
 
 # drivers: kit cells in one row, flipped so that the vss rail faces the bank
 def drivers():
-    library = pya.Layout()
-    library.read(STDCELLS)
-    cells = {}
-    for name in ("sg13g2_inv_1", "sg13g2_buf_1"):
-        cell = layout.create_cell(name)
-        cell.copy_tree(library.cell(name))
-        cells[name] = cell
+    cells = {name: drawing.stdcell(name) for name in ("sg13g2_inv_1", "sg13g2_buf_1")}
 
     flip = pya.DTrans(pya.DTrans.M0)
     x = -5.04
@@ -288,7 +239,7 @@ def drivers():
         # bias: down to its bus, which reaches both resistor columns
         bias = X_BIAS_LINE[code]
         PLAIN.rect("Metal2", inv_y[0] - 0.145, Y_BIAS[code] - 0.2, inv_y[0] + 0.145, inv_y[1] + 0.1)
-        via2(PLAIN, inv_y[0], Y_BIAS[code])
+        PLAIN.via2(inv_y[0], Y_BIAS[code])
         PLAIN.rect("Metal3", -bias - 0.15, Y_BIAS[code] - 0.2, bias + 0.15, Y_BIAS[code] + 0.2)
 
         # gate: up to the jog, across to its line
@@ -368,8 +319,4 @@ for side, net in ((-1, "tank_p"), (1, "tank_n")):
 PLAIN.rect("TopMetal1", -1.0, Y_DECAP - 1.0, 1.0, vtune_bar)
 label("TopMetal1", "vtune", pya.DBox(-1.0, Y_RING[0] - 0.5, 1.0, Y_RING[0] + 1.5))
 
-box = top.dbbox()
-top.transform(pya.DTrans(-box.left, -box.bottom))
-os.makedirs(os.path.dirname(out), exist_ok=True)
-layout.write(out)
-print(f"hinco_core {box.width():.2f} x {box.height():.2f} um")
+drawing.write(out)

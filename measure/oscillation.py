@@ -208,6 +208,20 @@ def settled_step(time, signal, release, window=20e-9, average=0.0):
     return float(after[index] - final), float(centres[centres >= release][index])
 
 
+def departure_after(time, signal, release, delay, average):
+    """Mean of the signal over the window of width average that starts delay after release."""
+    time, signal = _pair(time, signal)
+    start, stop = release + delay, release + delay + average
+    if average <= 0:
+        raise ValueError("the averaging window must be longer than zero")
+    if not (time[0] <= release and stop <= time[-1]):
+        raise ValueError(f"the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    window_signal = np.interp(window_time, time, signal)
+    return float(np.trapezoid(window_signal, window_time) / average)
+
+
 def largest_terminal_voltage(nodes, pairs):
     """Largest absolute difference over the run between the nodes of any pair, with 0 as ground."""
     pairs = list(pairs)
@@ -320,6 +334,15 @@ def _step(arguments):
     _print(arguments.name, abs(step) * 1e3)
 
 
+def _departure(arguments):
+    data = waveforms.read_waveforms(waveforms.run_path(arguments.file))
+    time = data[data.scale]
+    release = _release(arguments, data)
+    values = [departure_after(time, waveforms.signal_of(data, node, reference), release, arguments.delay,
+                              arguments.average) for node, reference in _pairs(arguments.pair)]
+    _print(arguments.name, max(abs(value) for value in values) * 1e3)
+
+
 def _tuning(arguments):
     table = {}
     runs = [(code, tune) for code in range(8) for tune in TUNE_ENDS] + [MID_POINT]
@@ -372,6 +395,17 @@ def _parser():
     step.add_argument("--name", default="step_mv")
     signal_options(step)
     step.set_defaults(run=_step)
+
+    departure = commands.add_parser("departure", help="largest mean of NODE less REFERENCE in a window after "
+                                    "release, in mV")
+    departure.add_argument("file")
+    departure.add_argument("--release", type=float, help="release time in s")
+    departure.add_argument("--release-signal", help="vector whose falling edge is the release")
+    departure.add_argument("--delay", type=float, required=True, help="window start after release in s")
+    departure.add_argument("--average", type=float, required=True, help="window width in s")
+    departure.add_argument("--pair", action="append", required=True, metavar="NODE:REFERENCE")
+    departure.add_argument("--name", default="departure_mv")
+    departure.set_defaults(run=_departure)
 
     tuning = commands.add_parser("tuning", help="band, overlap and swing figures")
     tuning.add_argument("template", help="file name with {code} and {tune}, such as tune_{code}_{tune}.txt")

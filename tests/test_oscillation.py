@@ -227,6 +227,34 @@ def test_settled_step_bad_input():
         oscillation.settled_step(time, signal[:-1], RELEASE)
 
 
+def expected_departure(step, delay, average, tau=3e-9):
+    return step * tau / average * (np.exp(-delay / tau) - np.exp(-(delay + average) / tau))
+
+
+@pytest.mark.parametrize("step", [30e-3, -30e-3, 120e-3])
+def test_departure_after_release(step):
+    time, signal = tune_disturbance(step, final=0.0)
+    value = oscillation.departure_after(time, signal, RELEASE, 1e-9, 0.2e-9)
+    assert value == pytest.approx(expected_departure(step, 1e-9, 0.2e-9), rel=1e-2)
+
+
+def test_departure_averages_ripple_and_ignores_before_release():
+    time, signal = tune_disturbance(30e-3, final=0.0, ripple=50e-3)
+    signal = signal + np.where(time < RELEASE, 0.4, 0.0)
+    value = oscillation.departure_after(time, signal, RELEASE, 1e-9, 1 / F0)
+    assert value == pytest.approx(expected_departure(30e-3, 1e-9, 1 / F0), rel=3e-2)
+
+
+def test_departure_bad_input():
+    time, signal = tune_disturbance(30e-3)
+    with pytest.raises(ValueError):
+        oscillation.departure_after(time, signal, time[-1] - 0.1e-9, 1e-9, 0.2e-9)
+    with pytest.raises(ValueError):
+        oscillation.departure_after(time, signal, RELEASE, 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        oscillation.departure_after(time, signal[:-1], RELEASE, 1e-9, 0.2e-9)
+
+
 # terminal voltage
 
 def test_largest_terminal_voltage():
@@ -387,6 +415,36 @@ def test_step_command(tmp_path, monkeypatch, capsys):
     result = figures(capsys.readouterr().out)
     assert list(result) == ["vtune_step_mv"]
     assert result["vtune_step_mv"] == pytest.approx(12 * np.exp(-0.5 / F0 / 3e-9), rel=3e-2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_departure_command_takes_the_largest(tmp_path, capsys, order):
+    time, small = tune_disturbance(-20e-3 * order, final=0.0)
+    _, large = tune_disturbance(60e-3 * order, final=0.0)
+    bias = np.full_like(time, 0.01)
+    core_pd = np.where(time < RELEASE, 1.2, 0.0)
+    save(tmp_path / "wake.txt", {"time": time, "v(side_a)": small + 0.01, "v(side_b)": large + 0.01,
+                                 "v(bias)": bias, "v(core_pd)": core_pd})
+    pairs = [option for pair in ["side_a:bias", "side_b:bias"][::order] for option in ("--pair", pair)]
+    assert oscillation.main(["departure", str(tmp_path / "wake.txt"), "--release-signal", "core_pd",
+                             "--delay", "1e-9", "--average", "0.2e-9", "--name", "side_mv"] + pairs) == 0
+    result = figures(capsys.readouterr().out)
+    assert list(result) == ["side_mv"]
+    assert result["side_mv"] == pytest.approx(abs(expected_departure(60, 1e-9, 0.2e-9)), rel=1e-2)
+
+
+def test_departure_command_fails_on_bad_input(tmp_path, capsys):
+    time, side = tune_disturbance(30e-3, final=0.0)
+    core_pd = np.where(time < RELEASE, 1.2, 0.0)
+    save(tmp_path / "wake.txt", {"time": time, "v(side)": side, "v(core_pd)": core_pd})
+    arguments = ["--release-signal", "core_pd", "--delay", "1e-9", "--average", "0.2e-9"]
+    assert oscillation.main(["departure", str(tmp_path / "wake.txt"), "--pair", "side:bias"] + arguments) != 0
+    assert oscillation.main(["departure", str(tmp_path / "wake.txt"), "--pair", "side"] + arguments) != 0
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    assert oscillation.main(["departure", str(tmp_path / "garbled.txt"), "--pair", "side:0"] + arguments) != 0
+    assert capsys.readouterr().out == ""
 
 
 def test_step_command_fails_on_bad_input(tmp_path, capsys):
