@@ -26,9 +26,6 @@ xbias_p amp_p gate_p vss rppd w=0.5u l=23.5u b=3 $ about 50 kOhm, bias pole well
 xdrive_np out_p amp_p vss vss sg13_lv_nmos w=2.5u l=0.13u
 xdrive_pp out_p amp_p vdrive vdd sg13_lv_pmos w=5u l=0.13u ng=2 $ fanout near 2 from the first stage for 30 ps edges at slow_cold
 xlow_p out_p hold vss vss sg13_lv_nmos w=0.4u l=0.13u $ small, it only holds the output against leakage
-xwire_gp gate_p vss cparasitic c=2f
-xwire_ap amp_p vss cparasitic c=2f
-xwire_op out_p vss cparasitic c=2f
 
 * side n
 xcouple_n tank_n gate_n cap_cmim w=4.4u l=4.4u
@@ -39,8 +36,5 @@ xbias_n amp_n gate_n vss rppd w=0.5u l=23.5u b=3
 xdrive_nn out_n amp_n vss vss sg13_lv_nmos w=2.5u l=0.13u
 xdrive_pn out_n amp_n vdrive vdd sg13_lv_pmos w=5u l=0.13u ng=2
 xlow_n out_n hold vss vss sg13_lv_nmos w=0.4u l=0.13u
-xwire_gn gate_n vss cparasitic c=2f
-xwire_an amp_n vss cparasitic c=2f
-xwire_on out_n vss cparasitic c=2f
 
 .ends hinco_buffer
