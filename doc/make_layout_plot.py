@@ -19,6 +19,9 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
+# the longer side 1000 pixels, the other to scale
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 1000 / max(box.width(), box.height())
 view.zoom_fit()
-view.save_image(out, 560, 1000)
+view.save_image(out, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
 print(f"wrote {out}")
