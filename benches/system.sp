@@ -35,7 +35,7 @@ xldn out_n div_n vload 0 hinco_tspc_div2
 .control
 set num_threads=1
 save xdut.xana.tank_p xdut.xana.tank_n out_p div_p ready i(vdd) vdd xdut.core_pd
-+ @n.xdut.xana.xhdr.xmh.nsg13_lv_pmos[ids]
++ xdut.xana.ct xdut.xana.xcoil.tap
 * ready comes near 115 ns, so the measurement below ends near 175 ns
 tran 5p 185n
 
@@ -54,8 +54,11 @@ meas tran tank_last when vd=0 rise=181 td=$&t_from
 meas tran div_first when v(div_p)=$&half rise=1 td=$&t_from
 meas tran div_last when v(div_p)=$&half rise=91 td=$&t_from
 meas tran i_active avg i(vdd) from=$&t_from to=$&t_to
-* the core's share is the current of its header, the rest is the buffer and the bank drivers
-meas tran i_core avg @n.xdut.xana.xhdr.xmh.nsg13_lv_pmos[ids] from=$&t_from to=$&t_to
+* the core's share is the current in the coils' centre-tap lead, the rest is the buffer and the bank drivers
+* it is read from the lead's drop, because the header's extraction renames its devices and a resistor's saved
+* current holds its operating-point value
+let i_lead = (v(xdut.xana.ct) - v(xdut.xana.xcoil.tap)) / @r.xdut.xana.xcoil.rlead[resistance]
+meas tran i_core avg i_lead from=$&t_from to=$&t_to
 let f_out = 180 / (out_last - out_first)
 let f_tank = 180 / (tank_last - tank_first)
 let f_div = 90 / (div_last - div_first)
