@@ -10,8 +10,8 @@ rpd pd_src pd 1k
 
 xdut vdd 0 ct pd hinco_header
 
-* the load is the core's own dc path, the coils and the pair, rather than a fixed resistor or a sink,
-* because only the pair draws the core's awake current at every corner (bank and varactors draw none)
+* the load is the core's dc path, the coils and the pair, rather than a resistor or a sink, because it draws
+* the core's awake current at every corner (the bank and the varactors draw none)
 xcoil tank_p tank_n ct hinco_coils
 xpair tank_p tank_n 0 hinco_pair
 
