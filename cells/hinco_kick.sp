@@ -11,7 +11,6 @@ xi4 armed_4 armed_3 vdd vss sg13g2_inv_1
 xi5 late_n armed_4 vdd vss sg13g2_inv_1
 xg1 pulse_n armed late_n vdd vss sg13g2_nand2_1
 xg2 pulse pulse_n vdd vss sg13g2_inv_4
-xwg pulse vss cparasitic c=2f
 
 * hv pull-down, a few ma for 70 ps seeds a good part of the final swing
 xmk tank pulse vss vss sg13_hv_nmos w=12u l=0.45u ng=4
