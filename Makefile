@@ -48,7 +48,7 @@ doc/%_layout.png: build/layout/%.gds doc/make_layout_plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
 
 # sign-off configurations; signoff/hinco_circuit.toml is included by the first two and is none itself
-CONFIGS := hinco hinco_crossings hinco_core hinco_buffer hinco_header
+CONFIGS := hinco hinco_crossings hinco_core hinco_buffer hinco_header hinco_kick
 
 # The configurations run at once, so the short ones share the cores with the main one's runs. The main
 # one takes every core, and its planted faults leave most of them idle near its end.
@@ -56,6 +56,7 @@ CORES_hinco_crossings := 2
 CORES_hinco_core := 1
 CORES_hinco_buffer := 1
 CORES_hinco_header := 1
+CORES_hinco_kick := 1
 
 .PHONY: $(addprefix signoff-,$(CONFIGS))
 
