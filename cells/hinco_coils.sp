@@ -2,9 +2,9 @@
 * l_dm = 2 l (1 + k) between the drains, r_p(dm) = q w0 l_dm near 1.7 kohm at 5 ghz
 * k puts the common-mode resonance at twice the oscillation at code 4, tune 0.6 v (tank bench, typical)
 * the small-signal w_dm at the awake operating point sits about 3% above the oscillation
-.param kc=0.299
-.param ldm=4.57n
-* 4.57n rather than 4.5n holds band_low at ss with bcs passives and band_high at ff with wcs passives (make crossings)
+.param kc=0.312
+.param ldm=4.53n
+* 4.53n centres the band between band_low at ss with bcs passives and band_high at ff with wcs passives
 .param lhalf={ldm/(2*(1+kc))}
 .param w0={2*3.14159265*5e9}
 

@@ -12,7 +12,10 @@ specification's ranges gave R-12. The behavioural model, its bench and the seque
 the same way (the model's ledger against waveforms of the macro at typical and slow_cold, the block runs' currents,
 the flow's timing reports), which gave M-1 to M-9. The state before the model was read once more (the core's
 netlists, the layout script and its picture, the crossings record, the design notes, the CI report and a wake
-waveform at slow_cold, code 7, tune 0.2 V), which gave E-1 to E-4. Each finding is
+waveform at slow_cold, code 7, tune 0.2 V), which gave E-1 to E-4. The release with every row of the
+specification met was read the same way (a clean-clone CI run of 87aaff1, the sequencer's RTL, the model's
+equations, the header, kick, buffer and bank netlists, the datasheet, and the saved nodes of the wake run at
+slow_cold, code 7, tune 0.2 V), which gave F-1. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -333,3 +336,23 @@ kept here with the fix and the test or run that covers it in this release. A run
        6d1bb04 took 3997 s and failed its seqflow rows (design notes, Design failures).
      - README, CI time and bench times, from the clean-clone CI run of 3a80186 and ``make bench-times`` in
        its clone
+   * - F-1
+     - serious
+     - At slow_cold, code 7, tune 0.2 V the swing reached 90% 4.7 ns after release, but the frequency came within
+       0.5% only at 6.72 ns and crept for 20 ns more. The release lifts the tank's DC from 0.68 to 1.04 V, the
+       36 fF units couple it into every on unit's side nodes (+0.12 V), and those returned to 0 V only through the
+       80 kOhm bias resistors over more than 10 ns, while the switches' resistance followed them.
+     - Each side node has a 2 um hv NMOS to vss gated with its unit's switch, drawn below the unit's plates
+       (design notes, Bank side nodes at release). It adds no loss at f0, about 0.1 mS of common-mode conductance
+       at 2 f0 per unit on, and 0.24 fF across the tank per unit off (1.7 fF at code 0). On the extracted core with
+       every other block schematic, ``signoff sim`` of the wake run at slow_cold, code 7, tune 0.2 V read the side
+       nodes at 6.9 mV 1 ns after release (107 mV before) and t_wake 3.23 ns (6.72 ns before), 90% of the swing
+       and the frequency both from the same cycle. In that state, against the clean-clone CI run of 3a80186:
+       crossings band_low 4771.5 to 4775.9 MHz, band_high 5226.2 to 5202.0 MHz, code_overlap 36.62 to
+       38.06 MHz; tank_mode_ratio 1.000 to 0.987 (code 0 1.76 to 1.75, code 7 2.01 to 1.97, typical);
+       startup_loop_gain 3.12 / 2.29 / 3.63 to 3.13 / 2.31 / 3.65; core_fixed_capacitance 156.8 / 155.4 / 157.1
+       to 158.5 / 157.3 / 158.7 fF; phase noise worst -114.0 to -114.0 dBc/Hz at typical and -114.1 to
+       -114.1 dBc/Hz at slow_cold (pnoise). The band's upper edge at the crossing lost most of its margin, which
+       the coils' L_dm restores (design notes, Drawn header, kick and buffer).
+     - ``wake`` bench, row ``bank_side_settling`` (at most 10 mV at code 7, every corner) and rows ``wake`` and
+       ``wake_fast``; the rows named here in the CI run of the release (README)

@@ -77,7 +77,7 @@ def tuning_plot(root, output):
                       label=f"code {code}")
         measured = record["compared"]
         axis.plot([item["tune"] for item in measured], [item["transistor_hz"] / 1e9 for item in measured], "k.",
-                  ms=4, label="macro, extracted core")
+                  ms=4, label="macro, drawn blocks extracted")
         for name in ("band_low", "band_high"):
             limit = rows[name].get("max", rows[name].get("min"))
             axis.axhline(limit / 1e3, color="0.5", ls="--", lw=0.8)

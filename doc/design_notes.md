@@ -282,6 +282,48 @@ tuning slope at the same point (K_vco of the pnoise bench, a 0.1 V step), the fr
 The decoupling was sized for at most 0.1% of f, a fifth of the wake row's 0.5% window, with cmim at 0.9x (fast_hot).
 The 21.6 pF of the first circuit held the step near 4 mV, and its area was most of the core's.
 
+### Bank side nodes at release
+
+While a bank unit is on, its side nodes sit at 0 V. At release the tank's DC rises from about 0.68 to 1.04 V
+(slow_cold), and the unit's 36 fF capacitors couple part of that step into both side nodes, +0.12 V at slow_cold and
+code 7 on the extracted core. Through the 80 kOhm bias resistors alone they came back over more than 10 ns (0.10 V
+1 ns after release, 0.04 V at 8 ns), and while they were up the on switches had less gate drive, so the tank's loss
+and its frequency moved with them. The wake run at slow_cold, code 7, tune 0.2 V reached 90% of its swing 4.7 ns
+after release and held its frequency within 0.5% only from 6.72 ns (design review, F-1).
+
+Each side node now has its own pull-down, a 2 um hv NMOS to vss gated with the unit's switch, so an on unit's side
+nodes return within a nanosecond and an off unit's stay at vdd through the resistors as before. At f0 the pull-downs
+add no loss, because an on unit's side nodes sit near the switch's differential midpoint. Their cost is common-mode
+conductance at 2 f0 while on and drain capacitance while off. One unit alone, driven at its awake DC (1.04 V) at
+slow_cold, reads as follows (AC runs of the unit's schematic).
+
+| One unit | Without | 1 um | 2 um |
+|---|---|---|---|
+| On, differential capacitance at 5 GHz (fF) | 19.92 | 19.92 | 19.92 |
+| On, differential conductance at 5 GHz (uS) | 51.3 | 50.7 | 49.9 |
+| On, common-mode conductance at 10 GHz (uS) | 342 | 389 | 439 |
+| Off, differential capacitance at 5 GHz (fF) | 7.81 | 7.93 | 8.05 |
+
+The width was chosen from wake runs at slow_cold, code 7, tune 0.2 V, on the schematic core first, with the side
+node's mean over 0.2 ns from 1 ns after release:
+
+| Pull-down | Side node 1 ns after release (mV) | t_wake (ns) | Netlist |
+|---|---|---|---|
+| none | 107 | 6.18 | schematic core |
+| 1 um | 28 | 3.62 | schematic core |
+| 2 um | 7.1 | 3.41 | schematic core |
+| none | 107 | 6.72 | extracted core |
+| 2 um | 6.9 | 3.23 | extracted core |
+
+With the side nodes held, the swing also grows faster (90% at 3.2 ns against 4.7 ns), because the on switches keep
+their resistance from the start, and the frequency is within 0.5% from the same cycle. The wake bench now prints the
+largest mean of an on unit's side node less its bias over 0.2 ns from 1 ns after release (units 0 and 2a, row
+`bank_side_settling`, at most 10 mV at code 7).
+
+The 1.7 fF that the pull-downs add across the tank at code 0 lowered band_high at the crossing of fast transistors
+with slow passives from 5226.2 to 5202.0 MHz (`signoff sim signoff/hinco_crossings.toml tuning` on the core with
+pull-downs, every other block schematic).
+
 ## Drawn core
 
 The core (pair, bank with its drivers, varactors and the tune-pin decoupling) is drawn by `layout/hinco_core.py`
@@ -343,6 +385,73 @@ coils were set again on the extracted core: L_dm from 4.7 to 4.5 nH, which moves
 0.229 to 0.299. The extracted pair also gives more negative conductance than its schematic (-2.54 against
 -2.31 mS across the core's pins at code 0, core bench, typical), because each finger is extracted as its own
 device, so the loop gain and the swing rise.
+
+## Drawn header, kick and buffer
+
+The header, the kick and the buffer are each drawn by a short script in `layout/` from the kit's PCells and
+standard cells, with the placing and wiring helpers shared in `layout/drawing.py`, and `make layout` writes every
+block's GDS. Each block has a configuration of kind analog (`signoff/hinco_header.toml`, `signoff/hinco_kick.toml`,
+`signoff/hinco_buffer.toml`) with the kit's DRC deck, an LVS match of Magic's extraction against its schematic, a
+capacitance extraction, and one row on the block alone whose limit comes from a binding row. The circuit of
+`signoff/hinco.toml` and `signoff/hinco_crossings.toml` gives all four drawn blocks their layouts, so every bench
+that holds one simulates its extraction. The wiring between the blocks (`cells/hinco_analog.sp`,
+`cells/hinco_top.sp`) keeps the schematic's estimates until the macro is assembled.
+
+| Block | Size (um) | Area (um2) | Row on the block alone | Limit and where it comes from |
+|---|---|---|---|---|
+| Header | 52.4 x 64.8 | 3,396 | `header_drop`, vdd to ct at the core's awake current | at most 79 mV, the drop at which the start-up loop gain at slow_cold, code 7 falls to 2 |
+| Kick | 25.2 x 11.6 | 292 | `kick_power_down_current`, supply and tank-node current with fire low | at most 4.0 uA, the 5 uA power-down row less the 1.0 uA the whole macro draws at fast_hot |
+| Buffer | 47.3 x 41.8 | 1,976 | `buffer_output_edge`, slowest 10 to 90% edge into one divider input | at most 48 ps, a quarter period at 5200 MHz, so each output sits at a rail for half of every half period |
+
+### Header
+
+The 120 um lv PMOS is drawn as two 60 um halves of 12 fingers, mirrored about the block's axis. The vdd and ct
+straps of both halves meet on the axis, so every finger has the same path to the vdd and ct pins, and the ct strap
+rises through four via stacks to a TopMetal1 cross that joins the top plates of the four 25 um cmim above the
+devices, about 3 um from the nearer caps. Every source and drain strip has four vias onto its strap (48 via1 on
+each net for at most 5.1 mA at fast_hot). An ntap1 under the source bar ties the n-well at the sources, and the caps'
+bottom plates form one Metal5 sheet on vss.
+
+The limit of 79 mV was found by adding a resistor between the header and the centre tap in a copy of the startup
+bench at slow_cold and stepping it: the loop gain at code 7 fell from 2.29 (35 mV drop, 1.61 mA) to 2.0 at a drop
+of 79.7 mV. The header bench loads ct with the coils and the pair, the core's own DC path, so that it draws each
+corner's awake current. The extracted header drops 56.6 mV at typical (3.25 mA), 35.0 mV at slow_cold (1.61 mA)
+and 68.5 mV at fast_hot (5.13 mA). The schematic held no wire estimate. The extraction adds 18.6 fF from ct to vss
+and 17.4 fF from ct to vdd, both common mode, so the startup bench's loop gain at slow_cold, code 7 is unchanged
+(2.29) and the system bench's power at typical moves by 0.2 uW. Since the extraction names the header's fingers
+afresh, the system bench reads the core's current from the drop across the coils' centre-tap lead.
+
+### Kick
+
+The nine kit cells sit in one abutted row in the schematic's order, with their vss rail towards the two hv devices.
+The kick device and its dummy are one nmosHV PCell placed mirrored about the axis, with a substrate tie and a shared
+source bar on the axis, equal drain bars to the tank and other pins, and gate risers drawn alike (the kick's to the
+inv_4 output, the dummy's to vss). The extraction gives 1.59 fF on tank and 1.60 fF on other. `armed` reaches the
+NAND from below on Metal3, away from `pulse_n`. `pulse` carries 4.05 fF in the extraction against the 2 fF
+estimate it replaces.
+
+The kick draws 0.063 uA at fast_hot in power-down, far inside its limit. Its charge into a tank node held at
+0.95 vdd is reported (`kick_charge`, design failures below).
+
+### Buffer
+
+Side p is drawn once and mirrored about the axis for side n: the coupling and shunt cmim, the Metal5 gate spine,
+the bias resistor, both inverters, the hold device and every wire from the tank pin to the output. The header of
+the buffer sits on the axis with its clamp below and the 1 pF decoupling above it. The enable logic lies about the
+axis, its awake inverter and hold NAND on the left and the enable and park devices on the right, which couples under
+0.05 fF more to side p than to side n. The extraction is symmetric within 0.05 fF otherwise.
+
+| Net (each side) | Estimate | Extracted (typical) |
+|---|---|---|
+| gate_p, gate_n | 2 fF | 7.81 fF (5.24 to vss, 1.21 to vbuf, 0.58 to the tank pin) |
+| amp_p, amp_n | 2 fF | 5.61 and 5.60 fF |
+| out_p, out_n | 2 fF | 2.18 and 2.14 fF |
+| tank_p, tank_n (the block's own wiring) | | 1.19 fF |
+
+The larger gate and amp capacitances slow the output's rise at slow_cold from 40.0 ps on the schematic to 46.7 ps
+extracted (buffer bench), against the 48 ps limit: the amp net runs about 16 um to the bias resistor at the block's
+edge and the gate net holds a 22 um Metal5 spine. The self-biased start-up and the loop's phase margin barely move
+(bufstart 6.87 to 6.37 ns, bufloop 78.4 to 78.8 deg, typical).
 
 ## Behavioural model
 
