@@ -16,7 +16,9 @@ from generated import ROOT, write_section
 
 README = ROOT / "README.md"
 CONFIGS = {"hinco": ("signoff/hinco.limits.toml", "signoff/hinco.toml"), "hinco_core": ("signoff/hinco_core.toml",),
-           "hinco_crossings": ("signoff/hinco_crossings.toml",)}
+           "hinco_header": ("signoff/hinco_header.toml",), "hinco_kick": ("signoff/hinco_kick.toml",),
+           "hinco_buffer": ("signoff/hinco_buffer.toml",), "hinco_crossings": ("signoff/hinco_crossings.toml",)}
+BLOCK_CONFIGS = ("hinco_core", "hinco_header", "hinco_kick", "hinco_buffer")
 CORNERS, CROSSINGS = (tuple(corner["name"] for corner in tomllib.loads((ROOT / path).read_text())["corner"])
                        for path in ("signoff/hinco.limits.toml", "signoff/hinco_crossings.toml"))
 DRAWN = ("hinco_core", "hinco_header", "hinco_kick", "hinco_buffer")
@@ -185,7 +187,7 @@ def results(root, run):
             "samples, named beside it). The last column names the drawn blocks that the bench's runs held, as "
             "Magic's extraction of their layouts unless it says schematic, from the cells files that signoff wrote "
             "for them. The coils are a lumped model and the wiring between the blocks the schematic's estimate.\n\n"
-            + table(root, ("hinco", "hinco_core"), CORNERS)
+            + table(root, ("hinco",) + BLOCK_CONFIGS, CORNERS)
             + "\n\nThe tuning rows at the two crossings of transistors against passives (signoff/hinco_crossings.toml):"
             "\n\n" + table(root, ("hinco_crossings",), CROSSINGS))
 

@@ -16,7 +16,7 @@ wake-up from a ledger of large-signal block admittances), and `measure/` the ben
 ```
  vdd --[hinco_header]-- ct --+--------------+             ref_clk rst_n en wait0..3
           ^ core_pd          | hinco_coils  |                       |
-          |             L1 --+  k = 0.299   +-- L2            +-------------+  core_pd buf_pd
+          |             L1 --+  k = 0.312   +-- L2            +-------------+  core_pd buf_pd
           |            tank_p -------------- tank_n           |  hinco_seq  |  kick buf_en ready
           |     +-------+------ hinco_core ----+-------+      +-------------+
           |     | pair (hv nmos, cross-coupled)        |
@@ -139,13 +139,16 @@ error and power:
     make typical
 
 The tests: builds everything from source, runs pytest, then runs `signoff run` whole on each configuration
-(`signoff/hinco.toml`, `signoff/hinco_crossings.toml` and `signoff/hinco_core.toml`, all three at once), then prints
+(`signoff/hinco.toml`, `signoff/hinco_crossings.toml`, and the drawn blocks' own `signoff/hinco_core.toml`,
+`signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and `signoff/hinco_buffer.toml`, all at once), then prints
 the open items of `signoff/pending`. The first two include `signoff/hinco_circuit.toml`, the circuit's cells, spice
 options and tuning bench, which is no configuration itself:
 
     make test
 
-The core's GDS from the kit's PCells (`build/layout/hinco_core.gds`), and its picture in the design notes:
+Every drawn block's GDS from the kit's PCells and standard cells (`build/layout/hinco_core.gds`,
+`hinco_header.gds`, `hinco_kick.gds`, `hinco_buffer.gds`, one script a block in `layout/`), and their pictures in
+`doc/`:
 
     make layout
     make layout-plot
@@ -185,15 +188,24 @@ release.
 |---|---|---|
 | Core, drawn (95.4 x 170.9 um, 16,304 um2) | `cells/hinco_core.sp` with `hinco_pair.sp`, `hinco_bank.sp`, `hinco_varactor.sp`; layout `layout/hinco_core.py` | tank_p tank_n vtune code0 code1 code2 vdd vss |
 | Coils (lumped model) | `cells/hinco_coils.sp` | tank_p tank_n ct |
-| Core header | `cells/hinco_header.sp` | vdd vss ct pd |
-| Kick | `cells/hinco_kick.sp` | fire tank other vdd vss |
-| Buffer | `cells/hinco_buffer.sp` | tank_p tank_n pd en out_p out_n vdd vss |
+| Core header, drawn (52.4 x 64.8 um, 3,396 um2) | `cells/hinco_header.sp`; layout `layout/hinco_header.py` | vdd vss ct pd |
+| Kick, drawn (25.2 x 11.6 um, 292 um2) | `cells/hinco_kick.sp`; layout `layout/hinco_kick.py` | fire tank other vdd vss |
+| Buffer, drawn (47.3 x 41.8 um, 1,976 um2) | `cells/hinco_buffer.sp`; layout `layout/hinco_buffer.py` | tank_p tank_n pd en out_p out_n vdd vss |
 | Analog part | `cells/hinco_analog.sp` | vdd vss core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n |
 | Sequencer | `rtl/hinco_seq.sv`, with `cells/hinco_seq_cosim.sp` (d_cosim view) and a gate netlist built by `make seq` | ref_clk rst_n en wait_cycles[3:0], core_pd buf_pd kick buf_en ready |
 | Macro | `cells/hinco_top.sp` | vdd vss ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready |
 
 The kick has a port for the other tank side, where a matching off device keeps the two sides' capacitance equal.
-The header has a vss port for its centre-tap decoupling.
+The header has a vss port for its centre-tap decoupling. Each drawn block passes its own configuration of kind
+analog (DRC, LVS, capacitance extraction and one row on the block alone), and every bench that holds it simulates
+its extraction. The four blocks are not yet assembled into one macro layout: the wiring between them, and to the
+coils and the sequencer, is still the schematic's estimate (`cells/hinco_analog.sp`, `cells/hinco_top.sp`).
+
+| Core | Header | Kick | Buffer |
+|---|---|---|---|
+| ![core](doc/hinco_core_layout.png) | ![header](doc/hinco_header_layout.png) | ![kick](doc/hinco_kick_layout.png) | ![buffer](doc/hinco_buffer_layout.png) |
+
+The pictures are drawn by `make layout-plot` (doc/make_layout_plot.py) from the GDS of this release.
 
 ## Sequencer
 
@@ -231,6 +243,9 @@ own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the
 | seqreset | Icarus on the synthesised gate netlist with the kit's cell models, every output checked for X or Z after reset |
 | seqflow | the stock OpenROAD flow (`flow/config.mk`, `flow/hinco_seq.sdc`) on the project's gate netlist, then OpenSTA at the slow and the fast corner with a 5% derate |
 | core (`signoff/hinco_core.toml`) | one AC run of the core alone at codes 0 and 7 |
+| header (`signoff/hinco_header.toml`) | one operating point of the header loaded by the coils and the pair |
+| kick (`signoff/hinco_kick.toml`) | a power-down transient and a 4 ns transient of one pulse into a held tank node |
+| buffer (`signoff/hinco_buffer.toml`) | a 26 ns transient of the buffer driven at 5.2 GHz with 1.6 Vpp a side into two divider inputs |
 
 The runs that `signoff run` made of each bench in the CI run of the results, and the CPU time of one run:
 

@@ -7,11 +7,20 @@ selects the band and an inversion-mode MOS varactor pair tunes within it. A PMOS
 an NMOS kick starts the oscillation on release, and a self-biased inverter buffer on each tank side drives a divider
 input. A sequencer clocked by the reference runs the wake-up.
 
-Only the core (the pair, the bank with its drivers, the varactors and the tune pin's decoupling) is drawn. It
-measures 95.4 x 170.9 um (design notes, Drawn core). The coils are a lumped model, the header, kick and buffer are
-schematics, and the sequencer is RTL with a synthesised gate netlist. Every figure below therefore comes from
-benches that hold the core as Magic's extraction of its layout and every other block as its schematic, unless it is
-marked otherwise.
+The core (the pair, the bank with its drivers, the varactors and the tune pin's decoupling), the core header, the
+kick and the buffer are drawn, each as a block of its own that passes DRC and LVS. Every figure below comes from
+benches that hold each drawn block as Magic's capacitance extraction of its layout, unless it is marked otherwise.
+The coils are a lumped model, the sequencer is RTL with a synthesised gate netlist, and the wiring between the
+blocks is still the schematic's estimate, because the blocks are not yet assembled into one layout.
+
+| Drawn block | Size (um) | Area (um2) |
+|---|---|---|
+| Core | 95.4 x 170.9 | 16,304 |
+| Core header | 52.4 x 64.8 | 3,396 |
+| Kick | 25.2 x 11.6 | 292 |
+| Buffer | 47.3 x 41.8 | 1,976 |
+
+The sizes are the blocks' bounding boxes (design notes, Drawn core, and Drawn header, kick and buffer).
 
 ```
                 +---------------------------------------------------------------+
@@ -67,12 +76,12 @@ integrator must match:
 
 | Coil parameter | Value | Source |
 |---|---|---|
-| Differential inductance between tank_p and tank_n | 4.57 nH | design notes, Tank |
-| Coupling k | 0.299 | design notes, Choice of k |
+| Differential inductance between tank_p and tank_n | 4.53 nH | design notes, Tank |
+| Coupling k | 0.312 | design notes, Choice of k |
 | Q in both modes | 12 | the specification |
 
 k places the common-mode resonance at twice the oscillation frequency at code 4 and tune 0.6 V (implicit
-common-mode resonance), and it was set on the extracted core.
+common-mode resonance), and it was set with every drawn block extracted.
 
 ## Electrical characteristics
 

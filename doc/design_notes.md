@@ -2,9 +2,10 @@
 
 ## Tank
 
-The tank is a pair of coupled coils with a differential inductance L_dm = 2 L (1 + k) of 4.57 nH, so the
+The tank is a pair of coupled coils with a differential inductance L_dm = 2 L (1 + k) of 4.53 nH, so the
 differential parallel resistance is Q w0 L_dm, near 1.7 kOhm at 5 GHz for Q = 12. The inductance is about twice
-the 2.2 nH first planned (4.7 nH until the core was drawn, then 4.5 nH until the crossings, see Drawn core and Crossings). The larger inductance halves the power for a given swing, and the first circuit at
+the 2.2 nH first planned (4.7 nH until the core was drawn, 4.5 nH until the crossings, then 4.57 nH until the
+header, kick and buffer were drawn, see Drawn core, Crossings and Drawn header, kick and buffer). The larger inductance halves the power for a given swing, and the first circuit at
 2.2 nH oscillated at 6.1 GHz at code 4 with a bank whose range was too wide for its fixed capacitance (see the
 design failures below).
 
@@ -23,8 +24,9 @@ k comes out well below the 0.6 of a tank whose capacitance is all single-ended. 
 
 k is set from the tank bench at typical, code 4 and tune 0.6 V. The bench fits the common-mode resonance in an
 impedance run of the awake macro and takes the oscillation frequency from a short transient of a kicked copy in the
-same deck. On the extracted core, k = 0.299 places the common-mode resonance at 1.000 times twice the oscillation
-(4916 MHz, tank bench, typical). On the schematic with estimated wire loads it was 0.229 (4894 MHz), and the rest
+same deck. With every drawn block extracted, k = 0.312 places the common-mode resonance at 1.000 times twice the
+oscillation (4885 MHz, tank bench, typical, L_dm 4.53 nH); with the core alone extracted it was 0.299, which read
+0.986 once the bank's pull-downs and the other blocks' extractions were in. On the schematic with estimated wire loads it was 0.229 (4894 MHz), and the rest
 of this section and the sweep below describe that circuit, before the core was drawn. The small-signal differential resonance at the awake operating point lies about 3% above the
 oscillation, so the small-signal ratio reads 1.93 at code 4. It moves from 1.73 at code 0 to 2.07 at code 7,
 because the bank adds differential capacitance faster than common-mode capacitance. The first circuit set k = 0.26
@@ -231,7 +233,9 @@ overlap-mismatch run) ran every block's shortest bench at the four crossings on 
 
 With L_dm at 4.5 nH, band_low read 4809.5 MHz where slow transistors meet fast passives (9.5 MHz over its limit)
 while band_high kept 67.6 MHz where fast transistors meet slow passives. The two edges spanned 1.095 against the
-1.083 the limits need, so the band was lowered by 0.7% with L_dm 4.57 nH: 28.5 and 26.2 MHz of margin now.
+1.083 the limits need, so the band was lowered by 0.7% with L_dm 4.57 nH: 28.5 and 26.2 MHz of margin then.
+The bank's pull-downs and the extractions of the header, kick and buffer later took most of that margin (see Drawn
+header, kick and buffer).
 Every row of these benches was met at every crossing. At the two ss crossings the pdown bench reads 0.0011 uA
 (1.1 nA), of which the bench's own 1 TOhm shunts on every net make about half (they added 0.6 nA at fast_hot and
 1.32 V). Since signoff sim takes so small a figure for a missing unit prefix, the pdown bench lists i_pd_ua in
@@ -402,6 +406,26 @@ that holds one simulates its extraction. The wiring between the blocks (`cells/h
 | Header | 52.4 x 64.8 | 3,396 | `header_drop`, vdd to ct at the core's awake current | at most 79 mV, the drop at which the start-up loop gain at slow_cold, code 7 falls to 2 |
 | Kick | 25.2 x 11.6 | 292 | `kick_power_down_current`, supply and tank-node current with fire low | at most 4.0 uA, the 5 uA power-down row less the 1.0 uA the whole macro draws at fast_hot |
 | Buffer | 47.3 x 41.8 | 1,976 | `buffer_output_edge`, slowest 10 to 90% edge into one divider input | at most 48 ps, a quarter period at 5200 MHz, so each output sits at a rail for half of every half period |
+
+### Band after drawing
+
+The drawn blocks add capacitance on the tank. The buffer's gate nodes carry 7.8 fF each against 2 fF estimated,
+which the tank sees through the 29 fF coupling capacitors, and its own wiring adds 1.2 fF a side. With the bank's
+pull-downs (1.7 fF across the tank at code 0) the band's upper edge at the crossing of fast transistors with slow
+passives fell below its limit, while the span of the two crossing edges still exceeded the 1.083 the limits need.
+L_dm moves from 4.57 to 4.53 nH to centre the band between them (`signoff sim signoff/hinco_crossings.toml tuning`,
+every drawn block extracted):
+
+| L_dm | band_low, slow_cold_fast_passives (MHz) | band_high, fast_hot_slow_passives (MHz) | Least overlap (MHz) |
+|---|---|---|---|
+| 4.57 nH, core alone extracted, no pull-downs (CI of 3a80186) | 4771.5 | 5226.2 | 36.6 |
+| 4.57 nH, core with pull-downs extracted, other blocks schematic | 4775.9 | 5202.0 | 38.1 |
+| 4.57 nH, every drawn block extracted | 4766.0 | 5191.0 | 37.9 |
+| 4.53 nH, every drawn block extracted | 4787.6 | 5214.4 | 38.2 |
+
+The crossing edges now hold 12 and 14 MHz of margin, the least of any binding figure. More span would need a
+larger bank step against the fixed capacitance, which costs overlap. The core's own 166 fF row was derived at
+4.57 nH and is kept, which is slightly tighter than the 4.53 nH tank needs.
 
 ### Header
 
@@ -592,3 +616,8 @@ Centre tap at 1.252 V.
 | Sequencer hold slack 0.080 ns at the fast corner | The flow repairs hold with the platform's Liberty and no derate, so a 0.1 ns margin was nearly used up by the 5% derate | HOLD_SLACK_MARGIN 0.2, hold slack 0.165 ns |
 | Planted coil slip not caught at fast_hot | With L_dm typed 5.47 nH the amplitude at fast_hot settled above the model's grid of 2.2 vdd, so the model bench stopped without figures | Amplitude grid to 2.6 vdd |
 | Sequencer flow stopped at once in CI ('No rule to make target 2_1_floorplan.sdc') | `make test` ran the three configurations with -j 3, and the flow's make took that -j from MAKEFLAGS; the stock Makefile has no rule for 2_1_floorplan.sdc, which the floorplan step writes beside its odb, so a parallel make asked for it first | The flow script starts the stock flow without the calling make's MAKEFLAGS, so it runs serially |
+| Wake-up at slow_cold, code 7, tune 0.2 V set by the frequency at 6.72 ns, 2 ns after the swing | The release's step in the tank's DC lifted every on bank unit's side nodes by 0.12 V, and the 80 kOhm bias resistors brought them back over more than 10 ns while the switches' resistance followed them | A gated 2 um hv NMOS pull-down on each side node, 6.9 mV 1 ns after release and t_wake 3.23 ns |
+| band_high 5191.0 MHz at ff, 1.32 V, 85 C with wcs passives (limit 5200) once every block was drawn | The pull-downs' off capacitance (1.7 fF at code 0), the buffer's larger gate capacitance seen through its coupling capacitors, and the blocks' wiring | L_dm from 4.57 to 4.53 nH, 12 and 14 MHz of margin at the two crossings |
+| Mode ratio 0.986 at typical once every block was drawn | The pull-downs and the blocks' wiring load the common mode more than the difference | k from 0.299 to 0.312 at the same L_dm, ratio 1.000 |
+| Buffer DRC: M1.d at six places, M4.d, Pin.f_M2 | 0.29 um via pads on 0.3 um fingers under the minimum area; a bare Metal4 pad in a Metal3 to TopMetal1 stack; a pin box 5 nm past its wire | 0.31 um pads, a 0.4 um Metal4 pad, the pin box inside its wire |
+| LVS of the buffer refused its wire estimates | The `cparasitic` loads of the schematic are ideal elements with nothing drawn to match | Removed from the schematic once the block was drawn, since the extraction holds the wiring |
