@@ -18,18 +18,20 @@ Y_DRAIN = 4.5
 X_PIN = 6.6
 
 # cell row above the devices, its vss rail facing them
-X_ROW = -18.0
+X_ROW = -24.0
 Y_ROW = 6.5
 ROW = (("xd1", "sg13g2_dlygate4sd3_1"), ("xd2", "sg13g2_dlygate4sd3_1"), ("xi1", "sg13g2_inv_1"),
        ("xi2", "sg13g2_inv_1"), ("xi3", "sg13g2_inv_1"), ("xi4", "sg13g2_inv_1"), ("xi5", "sg13g2_inv_1"),
-       ("xg1", "sg13g2_nand2_1"), ("xg2", "sg13g2_inv_4"))
+       ("xg1", "sg13g2_nand2_1"), ("xg2", "sg13g2_inv_2"), ("xg3", "sg13g2_inv_4"), ("xg4", "sg13g2_inv_8"))
 
 # pin points in each cell's own coordinates, on its metal1 pins
 PINS = {
     "sg13g2_dlygate4sd3_1": {"A": (0.6, 1.8), "X": (3.84, 2.9)},
     "sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 1.685)},
     "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 3.0)},
-    "sg13g2_inv_4": {"A": (0.75, 1.71), "Y": (2.39, 1.3)},
+    "sg13g2_inv_2": {"A": (0.45, 1.685), "Y": (1.3, 1.685)},
+    "sg13g2_inv_4": {"A": (0.75, 1.71), "Y": (2.39, 1.71)},
+    "sg13g2_inv_8": {"A": (1.2, 1.71), "Y": (3.59, 1.685)},
 }
 
 
@@ -71,6 +73,10 @@ jumper(pin["xd2", "X"], pin["xi1", "A"])
 for first, second in (("xi1", "xi2"), ("xi2", "xi3"), ("xi3", "xi4"), ("xi4", "xi5")):
     jumper(pin[first, "Y"], pin[second, "A"])
 jumper(pin["xi5", "Y"], pin["xg1", "B"])
+
+# driver stages
+jumper(pin["xg2", "Y"], pin["xg3", "A"])
+jumper(pin["xg3", "Y"], pin["xg4", "A"])
 
 # armed reaches the nand from below on metal3, clear of pulse_n, which moves the other way
 armed, nand_a = pin["xd2", "X"], pin["xg1", "A"]
@@ -131,10 +137,10 @@ def device(frame, gate_to):
     return strips
 
 
-# the kick's gate riser ends on the driver's output, the dummy's on the vss rail
-strips = device(PLAIN, pin["xg2", "Y"][1])
+# the kick's gate riser ends on the last driver's output, the dummy's on the vss rail
+strips = device(PLAIN, pin["xg4", "Y"][1])
 device(MIRROR, Y_ROW)
-assert abs(strips[0] - pin["xg2", "Y"][0]) < 1e-6
+assert abs(strips[0] - pin["xg4", "Y"][0]) < 1e-6
 PLAIN.rect("Metal1", -strips[0] - 0.145, Y_ROW - 0.145, -strips[0] + 0.145, Y_ROW + 0.145)
 
 # the wake bench probes pulse by name
