@@ -189,7 +189,7 @@ release.
 | Core, drawn (95.4 x 170.9 um, 16,304 um2) | `cells/hinco_core.sp` with `hinco_pair.sp`, `hinco_bank.sp`, `hinco_varactor.sp`; layout `layout/hinco_core.py` | tank_p tank_n vtune code0 code1 code2 vdd vss |
 | Coils (lumped model) | `cells/hinco_coils.sp` | tank_p tank_n ct |
 | Core header, drawn (52.4 x 64.8 um, 3,396 um2) | `cells/hinco_header.sp`; layout `layout/hinco_header.py` | vdd vss ct pd |
-| Kick, drawn (25.2 x 11.6 um, 292 um2) | `cells/hinco_kick.sp`; layout `layout/hinco_kick.py` | fire tank other vdd vss |
+| Kick, drawn (31.2 x 11.6 um, 361 um2) | `cells/hinco_kick.sp`; layout `layout/hinco_kick.py` | fire tank other vdd vss |
 | Buffer, drawn (47.3 x 41.8 um, 1,976 um2) | `cells/hinco_buffer.sp`; layout `layout/hinco_buffer.py` | tank_p tank_n pd en out_p out_n vdd vss |
 | Analog part | `cells/hinco_analog.sp` | vdd vss core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n |
 | Sequencer | `rtl/hinco_seq.sv`, with `cells/hinco_seq_cosim.sp` (d_cosim view) and a gate netlist built by `make seq` | ref_clk rst_n en wait_cycles[3:0], core_pd buf_pd kick buf_en ready |

@@ -17,7 +17,7 @@ blocks is still the schematic's estimate, because the blocks are not yet assembl
 |---|---|---|
 | Core | 95.4 x 170.9 | 16,304 |
 | Core header | 52.4 x 64.8 | 3,396 |
-| Kick | 25.2 x 11.6 | 292 |
+| Kick | 31.2 x 11.6 | 361 |
 | Buffer | 47.3 x 41.8 | 1,976 |
 
 The sizes are the blocks' bounding boxes (design notes, Drawn core, and Drawn header, kick and buffer).

@@ -404,7 +404,7 @@ that holds one simulates its extraction. The wiring between the blocks (`cells/h
 | Block | Size (um) | Area (um2) | Row on the block alone | Limit and where it comes from |
 |---|---|---|---|---|
 | Header | 52.4 x 64.8 | 3,396 | `header_drop`, vdd to ct at the core's awake current | at most 79 mV, the drop at which the start-up loop gain at slow_cold, code 7 falls to 2 |
-| Kick | 25.2 x 11.6 | 292 | `kick_power_down_current`, supply and tank-node current with fire low | at most 4.0 uA, the 5 uA power-down row less the 1.0 uA the whole macro draws at fast_hot |
+| Kick | 31.2 x 11.6 | 361 | `kick_power_down_current`, supply and tank-node current with fire low | at most 4.0 uA, the 5 uA power-down row less the 1.0 uA the whole macro draws at fast_hot |
 | Buffer | 47.3 x 41.8 | 1,976 | `buffer_output_edge`, slowest 10 to 90% edge into one divider input | at most 48 ps, a quarter period at 5200 MHz, so each output sits at a rail for half of every half period |
 
 ### Band after drawing
@@ -447,15 +447,33 @@ afresh, the system bench reads the core's current from the drop across the coils
 
 ### Kick
 
-The nine kit cells sit in one abutted row in the schematic's order, with their vss rail towards the two hv devices.
+The kit cells sit in one abutted row in the schematic's order, with their vss rail towards the two hv devices.
 The kick device and its dummy are one nmosHV PCell placed mirrored about the axis, with a substrate tie and a shared
 source bar on the axis, equal drain bars to the tank and other pins, and gate risers drawn alike (the kick's to the
-inv_4 output, the dummy's to vss). The extraction gives 1.59 fF on tank and 1.60 fF on other. `armed` reaches the
-NAND from below on Metal3, away from `pulse_n`. `pulse` carries 4.05 fF in the extraction against the 2 fF
-estimate it replaces.
+last driver's output, the dummy's to vss). The extraction gives 1.59 fF on tank and 1.60 fF on other. `armed`
+reaches the NAND from below on Metal3, away from `pulse_n`.
 
-The kick draws 0.063 uA at fast_hot in power-down, far inside its limit. Its charge into a tank node held at
-0.95 vdd is reported (`kick_charge`, design failures below).
+As first drawn, with the NAND driving the inv_4 that drives the kick's gate, the pulse reached only 0.96 V at
+typical on the extraction (1.07 V on the schematic) and the kick pulled 12.6 fC from a tank node held at 0.95 vdd
+against 23.3 fC on the schematic. The edges of `armed` and `pulse_n` (85 to 105 ps) were as long as the five-inverter
+window, so the pulse's height, and with it the seed, depended on the wiring: with every wiring capacitor removed
+from that extraction the charge fell to 7 fC. The NAND now drives a driver tapered by two a stage (inv_2, inv_4,
+inv_8), whose edges of 25 to 40 ps bring the gate to vdd well inside the unchanged window. A nand2_2 alone also
+reached full height but widened the pulse to 122 ps at typical, and with a three-inverter window it fell short of
+vdd again. The kick bench reads, with the pulse's width above half height from the same deck:
+
+| Kick (typical / slow_cold / fast_hot) | Charge (fC) | Pulse at mid-pulse (x vdd) | Width (ps) |
+|---|---|---|---|
+| NAND into inv_4, schematic | 23.3 / 21.5 / 15.8 | 0.89 / 0.93 / 0.76 | 91 / 141 / 59 |
+| NAND into inv_4, extracted | 12.6 / 9.6 / 8.6 | 0.80 / 0.83 / 0.66 | 82 / 131 / 53 |
+| tapered driver, schematic | 60.9 / 58.4 / 56.6 | 1.00 / 1.00 / 1.00 | 106 / 167 / 69 |
+| tapered driver, extracted | 53.1 / 52.7 / 46.7 | 1.01 / 1.01 / 1.01 | 98 / 158 / 61 |
+
+The full-height pulse carries about twice the old schematic's charge. With every wiring capacitor removed the
+extraction still reaches full height (40 fC), so the seed no longer hangs on the wiring. The wake-up at typical
+moved from 1.97 / 1.89 / 2.81 / 2.93 ns to 1.82 / 1.96 / 2.19 / 2.13 ns (code 0 and 7 at tune 0.2 and 1.0 V, wake
+bench). The kick draws 0.098 uA at fast_hot in power-down, far inside its limit, and its charge is reported as
+`kick_charge`.
 
 ### Buffer
 
@@ -620,4 +638,5 @@ Centre tap at 1.252 V.
 | band_high 5191.0 MHz at ff, 1.32 V, 85 C with wcs passives (limit 5200) once every block was drawn | The pull-downs' off capacitance (1.7 fF at code 0), the buffer's larger gate capacitance seen through its coupling capacitors, and the blocks' wiring | L_dm from 4.57 to 4.53 nH, 12 and 14 MHz of margin at the two crossings |
 | Mode ratio 0.986 at typical once every block was drawn | The pull-downs and the blocks' wiring load the common mode more than the difference | k from 0.299 to 0.312 at the same L_dm, ratio 1.000 |
 | Buffer DRC: M1.d at six places, M4.d, Pin.f_M2 | 0.29 um via pads on 0.3 um fingers under the minimum area; a bare Metal4 pad in a Metal3 to TopMetal1 stack; a pin box 5 nm past its wire | 0.31 um pads, a 0.4 um Metal4 pad, the pin box inside its wire |
+| Kick pulse 0.96 V and 12.6 fC on the extraction against 1.07 V and 23.3 fC on the schematic (typical) | The NAND's slow edge into the inv_4 decided the pulse's height inside a window of about the same length, so the wiring set the seed | A tapered inv_2, inv_4, inv_8 driver, full height at every corner, 53 fC at typical |
 | LVS of the buffer refused its wire estimates | The `cparasitic` loads of the schematic are ideal elements with nothing drawn to match | Removed from the schematic once the block was drawn, since the extraction holds the wiring |
