@@ -355,4 +355,8 @@ kept here with the fix and the test or run that covers it in this release. A run
        -114.1 dBc/Hz at slow_cold (pnoise). The band's upper edge at the crossing lost most of its margin, which
        the coils' L_dm restores (design notes, Drawn header, kick and buffer).
      - ``wake`` bench, row ``bank_side_settling`` (at most 10 mV at code 7, every corner) and rows ``wake`` and
-       ``wake_fast``; the rows named here in the CI run of the release (README)
+       ``wake_fast``. Clean-clone CI run of 6de2e3f, every drawn block extracted, L_dm 4.53 nH, k 0.312:
+       bank_side_settling 6.23 / 6.21 / 6.41 mV, wake worst 2.19 / 3.15 / 1.80 ns (typical / slow_cold /
+       fast_hot); crossings band_low 4786.2 MHz and band_high 5217.1 MHz, code_overlap 37.93 MHz;
+       tank_mode_ratio 1.00 (code 0 1.77, code 7 2.00); startup_loop_gain 3.12 / 2.31 / 3.63;
+       core_fixed_capacitance 158.5 / 157.3 / 158.7 fF; phase noise worst -114.1 / -114.1 / -114.5 dBc/Hz

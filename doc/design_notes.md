@@ -421,9 +421,10 @@ every drawn block extracted):
 | 4.57 nH, core alone extracted, no pull-downs (CI of 3a80186) | 4771.5 | 5226.2 | 36.6 |
 | 4.57 nH, core with pull-downs extracted, other blocks schematic | 4775.9 | 5202.0 | 38.1 |
 | 4.57 nH, every drawn block extracted | 4766.0 | 5191.0 | 37.9 |
-| 4.53 nH, every drawn block extracted | 4787.6 | 5214.4 | 38.2 |
+| 4.53 nH, every drawn block extracted, k 0.299 | 4787.6 | 5214.4 | 38.2 |
+| 4.53 nH, every drawn block extracted, k 0.312, tapered kick driver (CI of 6de2e3f) | 4786.2 | 5217.1 | 37.9 |
 
-The crossing edges now hold 12 and 14 MHz of margin, the least of any binding figure. More span would need a
+The crossing edges now hold 14 and 17 MHz of margin, the least of any binding figure. More span would need a
 larger bank step against the fixed capacitance, which costs overlap. The core's own 166 fF row was derived at
 4.57 nH and is kept, which is slightly tighter than the 4.53 nH tank needs.
 
@@ -635,7 +636,7 @@ Centre tap at 1.252 V.
 | Planted coil slip not caught at fast_hot | With L_dm typed 5.47 nH the amplitude at fast_hot settled above the model's grid of 2.2 vdd, so the model bench stopped without figures | Amplitude grid to 2.6 vdd |
 | Sequencer flow stopped at once in CI ('No rule to make target 2_1_floorplan.sdc') | `make test` ran the three configurations with -j 3, and the flow's make took that -j from MAKEFLAGS; the stock Makefile has no rule for 2_1_floorplan.sdc, which the floorplan step writes beside its odb, so a parallel make asked for it first | The flow script starts the stock flow without the calling make's MAKEFLAGS, so it runs serially |
 | Wake-up at slow_cold, code 7, tune 0.2 V set by the frequency at 6.72 ns, 2 ns after the swing | The release's step in the tank's DC lifted every on bank unit's side nodes by 0.12 V, and the 80 kOhm bias resistors brought them back over more than 10 ns while the switches' resistance followed them | A gated 2 um hv NMOS pull-down on each side node, 6.9 mV 1 ns after release and t_wake 3.23 ns |
-| band_high 5191.0 MHz at ff, 1.32 V, 85 C with wcs passives (limit 5200) once every block was drawn | The pull-downs' off capacitance (1.7 fF at code 0), the buffer's larger gate capacitance seen through its coupling capacitors, and the blocks' wiring | L_dm from 4.57 to 4.53 nH, 12 and 14 MHz of margin at the two crossings |
+| band_high 5191.0 MHz at ff, 1.32 V, 85 C with wcs passives (limit 5200) once every block was drawn | The pull-downs' off capacitance (1.7 fF at code 0), the buffer's larger gate capacitance seen through its coupling capacitors, and the blocks' wiring | L_dm from 4.57 to 4.53 nH, 14 and 17 MHz of margin at the two crossings (CI of 6de2e3f) |
 | Mode ratio 0.986 at typical once every block was drawn | The pull-downs and the blocks' wiring load the common mode more than the difference | k from 0.299 to 0.312 at the same L_dm, ratio 1.000 |
 | Buffer DRC: M1.d at six places, M4.d, Pin.f_M2 | 0.29 um via pads on 0.3 um fingers under the minimum area; a bare Metal4 pad in a Metal3 to TopMetal1 stack; a pin box 5 nm past its wire | 0.31 um pads, a 0.4 um Metal4 pad, the pin box inside its wire |
 | Kick pulse 0.96 V and 12.6 fC on the extraction against 1.07 V and 23.3 fC on the schematic (typical) | The NAND's slow edge into the inv_4 decided the pulse's height inside a window of about the same length, so the wiring set the seed | A tapered inv_2, inv_4, inv_8 driver, full height at every corner, 53 fC at typical |
