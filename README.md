@@ -117,7 +117,7 @@ took 6245 s (104 minutes), of which the spec checks of `signoff/hinco.toml` took
 1583 s. That is well over the 30-minute aim and over the 60 minutes that this release was meant to stay under. The
 extraction names every finger of the drawn blocks as its own device, so the macro now holds about 270 transistor
 instances against about 160 with the core alone drawn, and the wake, tuning and model runs take about 1.7 times
-as long. The bench-time table below is from the earlier run of 3a80186 and was not made again for this release.
+as long (bench times below, from the same run and `make bench-times` in its clone, 6 runs at a time).
 
 The datasheet (`doc/datasheet.md`) holds further figures of the same run from its run logs: the active power's
 split, the phase-noise estimate's parts, pushing and the centre tap's share in it, the wake-up to ready, and the
