@@ -21,7 +21,6 @@ CONFIGS = {"hinco": ("signoff/hinco.limits.toml", "signoff/hinco.toml"), "hinco_
 BLOCK_CONFIGS = ("hinco_core", "hinco_header", "hinco_kick", "hinco_buffer")
 CORNERS, CROSSINGS = (tuple(corner["name"] for corner in tomllib.loads((ROOT / path).read_text())["corner"])
                        for path in ("signoff/hinco.limits.toml", "signoff/hinco_crossings.toml"))
-DRAWN = ("hinco_core", "hinco_header", "hinco_kick", "hinco_buffer")
 
 
 def rows(paths):
@@ -139,7 +138,7 @@ def netlist(folder, bench):
     forms = set()
     for path in (folder / "spec" / bench).glob("*/cells.spice"):
         text = path.read_text(errors="replace")
-        held = [block for block in DRAWN if re.search(rf"^\* {block}(, extracted by Magic)?$", text, re.M)]
+        held = [block for block in BLOCK_CONFIGS if re.search(rf"^\* {block}(, extracted by Magic)?$", text, re.M)]
         forms.add((tuple(held), tuple(block for block in held if f"* {block}, extracted by Magic" in text)))
     if len(forms) > 1:
         return "mixed"
