@@ -8,9 +8,9 @@ SEQ := build/seq
 # ngspice runs at once in the generators outside CI
 JOBS ?= 3
 
-.PHONY: all seq layout layout-plot test typical mode-sweep crossings overlap-mismatch model-check clean
+.PHONY: all seq layout pex layout-plot test typical mode-sweep crossings overlap-mismatch model-check clean
 
-all: seq layout
+all: seq layout pex
 
 seq: $(SEQ)/hinco_seq.vvp $(SEQ)/hinco_seq_gates.v $(SEQ)/hinco_seq_gates.sp
 
@@ -40,6 +40,18 @@ layout: $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
 build/layout/%.gds: layout/%.py layout/drawing.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
+# Magic's extraction of every drawn block, written by signoff from the block's own configuration, and the
+# netlist that the circuit's benches simulate, the same with each transistor's fingers merged
+pex: $(patsubst %,build/pex/%.spice,$(BLOCKS))
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml $(wildcard cells/*.sp)
+	signoff extract signoff/$*.toml $*
+
+.SECONDARY: $(patsubst %,build/extracted/%.spice,$(BLOCKS))
+
+build/pex/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
 
 # the drawn blocks' pictures in the design notes
 layout-plot: $(patsubst %,doc/%_layout.png,$(BLOCKS))

@@ -132,25 +132,33 @@ def short(blocks):
 
 
 def netlist(folder, bench):
-    """The drawn blocks that a bench's runs held and how, from the cells files that signoff wrote for them."""
+    """The drawn blocks that a bench's runs held and how, from the cells files that signoff wrote for them.
+
+    A block extracted by the project is Magic's extraction with its fingers merged (layout/merge_fingers.py).
+    """
     if bench in OWN_NETLISTS:
         return OWN_NETLISTS[bench]
     forms = set()
     for path in (folder / "spec" / bench).glob("*/cells.spice"):
         text = path.read_text(errors="replace")
-        held = [block for block in BLOCK_CONFIGS if re.search(rf"^\* {block}(, extracted by Magic)?$", text, re.M)]
-        forms.add((tuple(held), tuple(block for block in held if f"* {block}, extracted by Magic" in text)))
+        found = {block: re.search(rf"^\* {block}(, extracted by (Magic|the project))?$", text, re.M) for block in BLOCK_CONFIGS}
+        held = tuple(block for block, match in found.items() if match)
+        forms.add((held, tuple(block for block in held if found[block].group(1)),
+                   tuple(block for block in held if found[block].group(2) == "the project")))
     if len(forms) > 1:
         return "mixed"
-    held, extracted = forms.pop() if forms else ((), ())
+    held, extracted, merged = forms.pop() if forms else ((), (), ())
     schematic = [block for block in held if block not in extracted]
     if not held:
         return "no drawn block"
+    how = " extracted, fingers merged" if merged == extracted else " extracted"
+    if merged and merged != extracted:
+        how += f" ({short(merged)} with fingers merged)"
     if not schematic:
-        return short(held) + " extracted"
+        return short(held) + how
     if not extracted:
         return short(held) + " schematic"
-    return f"{short(extracted)} extracted, {short(schematic)} schematic"
+    return f"{short(extracted)}{how}, {short(schematic)} schematic"
 
 
 def table(root, configs, corners):
