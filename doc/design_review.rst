@@ -15,7 +15,9 @@ netlists, the layout script and its picture, the crossings record, the design no
 waveform at slow_cold, code 7, tune 0.2 V), which gave E-1 to E-4. The release with every row of the
 specification met was read the same way (a clean-clone CI run of 87aaff1, the sequencer's RTL, the model's
 equations, the header, kick, buffer and bank netlists, the datasheet, and the saved nodes of the wake run at
-slow_cold, code 7, tune 0.2 V), which gave F-1. Each finding is
+slow_cold, code 7, tune 0.2 V), which gave F-1. The clean-clone CI run of 6de2e3f, the first with the header,
+kick and buffer drawn, was read for its time (its report, the bench times and a profile of one wake run), which
+gave E-5. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -360,3 +362,21 @@ kept here with the fix and the test or run that covers it in this release. A run
        fast_hot); crossings band_low 4786.2 MHz and band_high 5217.1 MHz, code_overlap 37.93 MHz;
        tank_mode_ratio 1.00 (code 0 1.77, code 7 2.00); startup_loop_gain 3.12 / 2.31 / 3.63;
        core_fixed_capacitance 158.5 / 157.3 / 158.7 fF; phase noise worst -114.1 / -114.1 / -114.5 dBc/Hz
+   * - E-5
+     - minor
+     - The clean-clone CI run of 6de2e3f, the first with the header, kick and buffer drawn, took 6245 s
+       (104 minutes) against 3140 s before they were drawn. Magic names every finger as a device of its own, so the
+       benches simulated 270 transistors of the drawn blocks, and the kit's transistor model took three quarters of
+       a wake run's time (``perf`` of the wake run at typical, code 7, tune 0.2 V).
+     - The benches simulate Magic's extraction with the fingers of each transistor merged into one device of the
+       kit with m (``layout/merge_fingers.py``, ``make pex``, 105 transistors), which signoff holds to the schematic
+       and to Magic's wiring capacitance (design notes, Merged fingers). Written with ng, the merged devices simulated
+       unlike their fingers (startup loop gain 2.77 against 3.12 at typical, code 7, from the kit's gate
+       resistance for ng), so ng was not kept; nor was a larger power-down step for the wake runs, which saved
+       about 4%. Rows, corners, samples and the wake
+       runs' 20 ns final window are unchanged.
+     - ``tests/test_merge_fingers.py`` (merged devices simulate as their fingers in the kit, to a part in 10^4).
+       Clean-clone CI run of 0e44c1d: 3094 s (52 minutes), spec checks of ``signoff/hinco.toml`` 2351 s and its
+       planted faults 712 s, SIGNOFF PASS for all six configurations; crossings band_low 4786.6 MHz and
+       band_high 5217.7 MHz, code_overlap 37.88 MHz; startup_loop_gain 3.12 / 2.31 / 3.63; wake worst
+       2.19 / 3.15 / 1.80 ns (typical / slow_cold / fast_hot); model_agreement 0.438 / 0.626 / 0.331%

@@ -232,7 +232,8 @@ def electrical(root, run):
             "of the row, with the place named beside them. Typ is the typical corner without mismatch, and where "
             "a row is judged at several code and tune points it is the worst of them, named beside it. "
             "The last column names the drawn blocks that the bench held, as Magic's extraction of their layouts "
-            "unless it says schematic; the coils are a lumped model. A figure of the model comes from the "
+            "(with each transistor's fingers merged into one device where it says so) unless it says schematic; "
+            "the coils are a lumped model. A figure of the model comes from the "
             "behavioural model, whose parameters the model bench takes from block runs at the same corner with "
             "the drawn blocks extracted; model_agreement "
             "compares it with that bench's own runs of the macro.\n\n" + "\n".join(table) + "\n\n" + "\n".join(rows_text))

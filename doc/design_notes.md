@@ -335,7 +335,8 @@ from the kit's PCells (nmosHV, cmim, rppd, ptap1, via_stack) and two kit cells (
 and `make layout` writes it to `build/layout/hinco_core.gds`. It measures 95.4 x 170.9 um, 16,304 um2 (signoff's
 `hinco_core.area_um2`), of which the decoupling below the guard ring takes 5,840 um2. `signoff/hinco_core.toml`
 holds it to the kit's DRC deck, to an LVS match of Magic's extraction against `cells/hinco_core.sp` and to one row
-on the core alone, and `signoff/hinco.toml` simulates the capacitance extraction in every bench.
+on the core alone, and `signoff/hinco.toml` simulates the capacitance extraction in every bench, with the
+fingers of each transistor merged (Merged fingers).
 
 ![Drawn core](hinco_core_layout.png)
 
@@ -387,8 +388,9 @@ code 4, tune 0.6 V, tank bench), close to the 4800 MHz edge of `function_typical
 fell to 0.927 of twice the oscillation, since the wiring loads the common mode more than the difference. The
 coils were set again on the extracted core: L_dm from 4.7 to 4.5 nH, which moves the band up by 2%, and k from
 0.229 to 0.299. The extracted pair also gives more negative conductance than its schematic (-2.54 against
--2.31 mS across the core's pins at code 0, core bench, typical), because each finger is extracted as its own
-device, so the loop gain and the swing rise.
+-2.31 mS across the core's pins at code 0, core bench, typical), mostly because the schematic's device of 8 fingers
+(ng = 8) carries the kit's gate resistance for ng, which the extracted fingers don't (Merged fingers), so the loop
+gain and the swing rise.
 
 ## Drawn header, kick and buffer
 
@@ -398,8 +400,9 @@ block's GDS. Each block has a configuration of kind analog (`signoff/hinco_heade
 `signoff/hinco_buffer.toml`) with the kit's DRC deck, an LVS match of Magic's extraction against its schematic, a
 capacitance extraction, and one row on the block alone whose limit comes from a binding row. The circuit of
 `signoff/hinco.toml` and `signoff/hinco_crossings.toml` gives all four drawn blocks their layouts, so every bench
-that holds one simulates its extraction. The wiring between the blocks (`cells/hinco_analog.sp`,
-`cells/hinco_top.sp`) keeps the schematic's estimates until the macro is assembled.
+that holds one simulates its extraction, with the fingers of each transistor merged (Merged fingers). The wiring
+between the blocks (`cells/hinco_analog.sp`, `cells/hinco_top.sp`) keeps the schematic's estimates until the
+macro is assembled.
 
 | Block | Size (um) | Area (um2) | Row on the block alone | Limit and where it comes from |
 |---|---|---|---|---|
@@ -423,8 +426,9 @@ every drawn block extracted):
 | 4.57 nH, every drawn block extracted | 4766.0 | 5191.0 | 37.9 |
 | 4.53 nH, every drawn block extracted, k 0.299 | 4787.6 | 5214.4 | 38.2 |
 | 4.53 nH, every drawn block extracted, k 0.312, tapered kick driver (CI of 6de2e3f) | 4786.2 | 5217.1 | 37.9 |
+| the same, fingers merged (CI of 0e44c1d) | 4786.6 | 5217.7 | 37.9 |
 
-The crossing edges now hold 14 and 17 MHz of margin, the least of any binding figure. More span would need a
+The crossing edges now hold 13 and 18 MHz of margin, the least of any binding figure. More span would need a
 larger bank step against the fixed capacitance, which costs overlap. The core's own 166 fF row was derived at
 4.57 nH and is kept, which is slightly tighter than the 4.53 nH tank needs.
 
@@ -495,6 +499,56 @@ The larger gate and amp capacitances slow the output's rise at slow_cold from 40
 extracted (buffer bench), against the 48 ps limit: the amp net runs about 16 um to the bias resistor at the block's
 edge and the gate net holds a 22 um Metal5 spine. The self-biased start-up and the loop's phase margin barely move
 (bufstart 6.87 to 6.37 ns, bufloop 78.4 to 78.8 deg, typical).
+
+### Merged fingers
+
+Magic names every finger of a drawn transistor as a device of its own, so the four blocks hold 270 transistors as
+extracted (core 136, kick 66, buffer 44, header 24), and the benches spent most of their time evaluating them.
+`make pex` writes Magic's extraction of each block (`signoff extract` with the block's own configuration, into
+`build/extracted`) and the same netlist with the fingers of each transistor merged (`layout/merge_fingers.py`,
+into `build/pex`), 105 transistors (core 46, kick 38, buffer 20, header 1). The circuit's configuration names the
+merged netlist as each block's `extracted`, which signoff holds to the schematic and to at least half of Magic's
+wiring capacitance. It holds all of it, since only transistor lines change. The block configurations still
+simulate Magic's own netlist.
+
+Fingers of one model, length and width that share their gate, bulk and two channel nets become one kit device with
+m their count and their diffusion areas and perimeters averaged, with a finger drawn the other way round adding its
+source side to the drain. Fingers that Magic leaves with no source area, whose diffusion the kit then computes
+itself, are merged only among themselves (the varactors' inner fingers and the dummies). The merged device
+simulates as its fingers do: `tests/test_merge_fingers.py` runs a pair device, a varactor and a bank switch both
+ways in the kit and holds the currents at the operating point and the admittances at 5 GHz to a part in 10^4.
+
+The kit's ng is not used for this. Its gate resistance grows with ng, so the pair's eight 5 um fingers written as
+one device of w = 40 um and ng = 8 showed 184 uS of gate conductance at 5 GHz against 34 uS for the fingers, and
+the startup bench's loop gain at typical, code 7 fell from 3.12 to 2.77. The schematic's pair carries the same ng.
+The pair alone, both drains at 1.08 V with 1 V across them at 5 GHz (typical), gives -2.43 mS and 72.6 fF as the
+schematic writes it, -2.45 mS and 67.8 fF with ng and the drawn diffusion, and -2.57 mS and 62.4 fF as fingers, so
+most of the schematic's shortfall against its extraction (Drawn core) is the ng device itself.
+
+A merged device takes one mismatch draw, as the kit's device of several fingers does in a schematic. Its
+threshold and mobility draws scale with its whole area, as the fingers' independent draws do on average, while
+the kit's length and width draws (3 nm for the hv devices) are no longer averaged over the fingers.
+
+Single runs of `signoff sim signoff/hinco.toml BENCH --samples 0 -j 1` on 83990f8 (Magic's fingers) and on the
+work tree that became 0e44c1d (merged), two to four runs at a time with nothing else running:
+
+| Bench, corner and point | CPU of one run (s), fingers / merged | Figures, fingers / merged |
+|---|---|---|
+| tuning, fast_hot | 638 / 292 | band_low 4579.2 / 4579.5 MHz, band_high 5315.1 / 5315.8 MHz, overlap 63.20 / 63.12 MHz |
+| model, fast_hot | 860 / 390 | model_agreement 0.339 / 0.331%, model_band_high 5333.0 / 5332.8 MHz |
+| pnoise, fast_hot, code 0, tune 1.0 V | 370 / 190 | phase noise -114.55 / -114.47 dBc/Hz |
+| system, fast_hot | 558 / 415 | f_out 4862.6 / 4865.7 MHz, active power 5.983 / 5.973 mW |
+| wake, fast_hot, code 0, tune 1.0 V | 351 / 240 | t_wake 1.473 / 1.472 ns, vmax 2.838 / 2.841 V |
+| wake, typical, code 7, tune 0.2 V | 213 / 167 | t_wake 2.186 / 2.185 ns, bank_side_mv 6.23 / 6.23 mV |
+| startup, typical | | startup_loop_gain 3.124 / 3.124, code 0 5.178 / 5.181 |
+
+The tuning frequencies move up by 0.3 to 0.7 MHz (at most 0.014%), and the system bench's, taken 70 ns after
+the release, by 3.1 MHz (0.064%). The merged devices' larger charges tighten ngspice's
+truncation-error control, so a run takes about 20% more time points (the wake run at typical: 11,159 against
+9,325 in its first 35 ns), which shifts the method's own phase error. The wake and system benches gain least,
+since they also simulate the sequencer's output buffers, the pin drivers and about 28 ns of power-down before the
+release. A larger largest step for that power-down (20 ps against 5 ps) saved about 4% of a wake run and moved
+the buffer's largest lv gate voltage at slow_cold by 8 mV, and was not kept.
 
 ## Behavioural model
 
@@ -641,3 +695,4 @@ Centre tap at 1.252 V.
 | Buffer DRC: M1.d at six places, M4.d, Pin.f_M2 | 0.29 um via pads on 0.3 um fingers under the minimum area; a bare Metal4 pad in a Metal3 to TopMetal1 stack; a pin box 5 nm past its wire | 0.31 um pads, a 0.4 um Metal4 pad, the pin box inside its wire |
 | Kick pulse 0.96 V and 12.6 fC on the extraction against 1.07 V and 23.3 fC on the schematic (typical) | The NAND's slow edge into the inv_4 decided the pulse's height inside a window of about the same length, so the wiring set the seed | A tapered inv_2, inv_4, inv_8 driver, full height at every corner, 53 fC at typical |
 | LVS of the buffer refused its wire estimates | The `cparasitic` loads of the schematic are ideal elements with nothing drawn to match | Removed from the schematic once the block was drawn, since the extraction holds the wiring |
+| Start-up loop gain 2.77 against 3.12 at typical, code 7, once the extracted fingers were merged | The fingers were first written as one device with ng, whose gate resistance in the kit grows with ng (184 against 34 uS of gate conductance at 5 GHz on the pair) | The fingers become m of one device, which simulates as the fingers |
