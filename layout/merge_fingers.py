@@ -65,7 +65,7 @@ def merge(lines):
         group["ps"] += value(parameters["ps" if same else "pd"])
 
     # Fingers become m of the kit's device and not ng: the kit's gate resistance grows with ng, and
-    # the pair's 8 fingers written as ng = 8 lose five times their own gate conductance at 5 GHz.
+    # the pair's 8 fingers written as ng = 8 show five times their fingers' gate conductance at 5 GHz.
     merged = []
     for entry in out:
         if isinstance(entry, str):
@@ -85,6 +85,10 @@ def main(source, target):
     lines = Path(source).read_text().splitlines()
     if any(line.startswith("+") for line in lines):
         raise ValueError(f"{source}: continuation lines are not expected from Magic")
+
+    # nets are matched by name, so fingers of two subcircuits must never meet
+    if sum(line.lower().startswith(".subckt") for line in lines) != 1:
+        raise ValueError(f"{source}: one flat subcircuit is expected, as signoff extract writes")
     merged = merge(lines)
     before = sum(device(line) is not None for line in lines)
     after = sum(1 for line in merged if line.split()[5:6] and line.split()[5] in MOS)

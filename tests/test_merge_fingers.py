@@ -12,7 +12,6 @@ CASES = Path(__file__).parent / "cases"
 CASE = CASES / "magic_fingers.spice"
 
 
-
 def test_pair_fingers_of_either_way_round_become_one_device():
     merged = merge_fingers.merge(CASE.read_text().splitlines())
     pair = [line for line in merged if line.startswith("X0 ")]
@@ -21,7 +20,7 @@ def test_pair_fingers_of_either_way_round_become_one_device():
     assert words["m"] == "4" and words["w"] == "5u"
     assert pair[0].split()[1:5] == ["vss", "tank_p", "tank_n", "vss"]
 
-    # diffusion on the vss side: 0.95 + 1.7 + 1.7 + 0.95 pF over four fingers
+    # drain area on the vss side: 0.95 + 1.7 + 1.7 + 0.95 um2 over four fingers
     assert float(words["ad"]) == pytest.approx(5.3e-12 / 4)
     assert float(words["as"]) == pytest.approx(3.8e-12 / 4)
     assert float(words["pd"]) == pytest.approx(32.12e-6 / 4)
@@ -91,3 +90,11 @@ def test_merged_pair_simulates_as_its_fingers(tmp_path):
         for kind in ("real", "imag"):
             ours, theirs = printed[f"{kind}(i(v{part}b))"][0], printed[f"{kind}(i(v{part}a))"][0]
             assert ours == pytest.approx(theirs, rel=1e-4, abs=1e-9)
+
+
+def test_a_file_of_two_subcircuits_is_refused(tmp_path):
+    text = CASE.read_text()
+    source = tmp_path / "two.spice"
+    source.write_text(text + text.replace("fingers", "others"))
+    with pytest.raises(ValueError, match="one flat subcircuit"):
+        merge_fingers.main(source, tmp_path / "out.spice")
