@@ -373,10 +373,10 @@ kept here with the fix and the test or run that covers it in this release. A run
        and to Magic's wiring capacitance (design notes, Merged fingers). Written with ng, the merged devices simulated
        unlike their fingers (startup loop gain 2.77 against 3.12 at typical, code 7, from the kit's gate
        resistance for ng), so ng was not kept; nor was a larger power-down step for the wake runs, which saved
-       about 4%. Rows, corners, samples and the wake
-       runs' 20 ns final window are unchanged.
+       about 4%. Rows, corners, samples and the wake runs' 20 ns final window are unchanged.
      - ``tests/test_merge_fingers.py`` (merged devices simulate as their fingers in the kit, to a part in 10^4).
-       Clean-clone CI run of 0e44c1d: 3094 s (52 minutes), spec checks of ``signoff/hinco.toml`` 2351 s and its
-       planted faults 712 s, SIGNOFF PASS for all six configurations; crossings band_low 4786.6 MHz and
-       band_high 5217.7 MHz, code_overlap 37.88 MHz; startup_loop_gain 3.12 / 2.31 / 3.63; wake worst
-       2.19 / 3.15 / 1.80 ns (typical / slow_cold / fast_hot); model_agreement 0.438 / 0.626 / 0.331%
+       Clean-clone CI run of c34cd56: 2601 s (43 minutes), spec checks of ``signoff/hinco.toml`` 1947 s and its
+       planted faults 628 s, SIGNOFF PASS for all six configurations (the same values in 3094 s on 0e44c1d);
+       crossings band_low 4786.6 MHz and band_high 5217.7 MHz, code_overlap 37.88 MHz; startup_loop_gain
+       3.12 / 2.31 / 3.63; wake worst 2.19 / 3.15 / 1.80 ns (typical / slow_cold / fast_hot); model_agreement
+       0.438 / 0.626 / 0.331%

@@ -426,7 +426,7 @@ every drawn block extracted):
 | 4.57 nH, every drawn block extracted | 4766.0 | 5191.0 | 37.9 |
 | 4.53 nH, every drawn block extracted, k 0.299 | 4787.6 | 5214.4 | 38.2 |
 | 4.53 nH, every drawn block extracted, k 0.312, tapered kick driver (CI of 6de2e3f) | 4786.2 | 5217.1 | 37.9 |
-| the same, fingers merged (CI of 0e44c1d) | 4786.6 | 5217.7 | 37.9 |
+| the same, fingers merged (CI of c34cd56) | 4786.6 | 5217.7 | 37.9 |
 
 The crossing edges now hold 13 and 18 MHz of margin, the least of any binding figure. More span would need a
 larger bank step against the fixed capacitance, which costs overlap. The core's own 166 fF row was derived at
