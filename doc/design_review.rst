@@ -372,8 +372,8 @@ kept here with the fix and the test or run that covers it in this release. A run
        kit with m (``layout/merge_fingers.py``, ``make pex``, 105 transistors), which signoff holds to the schematic
        and to Magic's wiring capacitance (design notes, Merged fingers). Written with ng, the merged devices simulated
        unlike their fingers (startup loop gain 2.77 against 3.12 at typical, code 7, from the kit's gate
-       resistance for ng), so ng was not kept; nor was a larger power-down step for the wake runs, which saved
-       about 4%. Rows, corners, samples and the wake runs' 20 ns final window are unchanged.
+       resistance for ng), so ng was not kept; nor was a larger power-down step for the wake runs, worth
+       about 4% of a run. Rows, corners, samples and the wake runs' 20 ns final window are unchanged.
      - ``tests/test_merge_fingers.py`` (merged devices simulate as their fingers in the kit, to a part in 10^4).
        Clean-clone CI run of c34cd56: 2601 s (43 minutes), spec checks of ``signoff/hinco.toml`` 1947 s and its
        planted faults 628 s, SIGNOFF PASS for all six configurations (the same values in 3094 s on 0e44c1d);

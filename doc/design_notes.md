@@ -547,8 +547,9 @@ the release, by 3.1 MHz (0.064%). The merged devices' larger charges tighten ngs
 truncation-error control, so a run takes about 20% more time points (the wake run at typical: 11,159 against
 9,325 in its first 35 ns), which shifts the method's own phase error. The wake and system benches gain least,
 since they also simulate the sequencer's output buffers, the pin drivers and about 28 ns of power-down before the
-release. A larger largest step for that power-down (20 ps against 5 ps) saved about 4% of a wake run and moved
-the buffer's largest lv gate voltage at slow_cold by 8 mV, and was not kept.
+release. A larger largest step for that power-down (20 ps against 5 ps) cut the first 27 ns of a wake run at typical
+from 10.2 to 3.5 s, about 4% of the run, which two slow_cold runs side by side did not show (163 against 161 s).
+It moved the buffer's largest lv gate voltage at slow_cold by 8 mV and was not kept.
 
 ## Behavioural model
 
