@@ -1,12 +1,12 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from layout import merge_fingers
+from measure import spice
 
 CASES = Path(__file__).parent / "cases"
 CASE = CASES / "magic_fingers.spice"
@@ -62,8 +62,7 @@ def test_merged_pair_simulates_as_its_fingers(tmp_path):
     merged = [line.replace("fingers", "merged") for line in merge_fingers.merge(lines)]
     (tmp_path / "fingers.spice").write_text("\n".join(lines) + "\n")
     (tmp_path / "merged.spice").write_text("\n".join(merged) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {models / 'osdi' / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    spice.spiceinit(tmp_path)
     deck = [
         "fingers against merged devices at 5 GHz",
         f".lib {models / 'models' / 'cornerMOShv.lib'} mos_tt",
@@ -75,13 +74,12 @@ def test_merged_pair_simulates_as_its_fingers(tmp_path):
         ".control", "op", "print i(vpa) i(vpb) i(vna) i(vnb)", "ac lin 1 5e9 5e9",
         *[f"print real(i(v{part}a)) imag(i(v{part}a)) real(i(v{part}b)) imag(i(v{part}b))" for part in "pnt"],
         ".endc", ".end"]
-    (tmp_path / "check.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    spice.simulate(tmp_path, "check", "\n".join(deck) + "\n", [])
+    log = (tmp_path / "check.log").read_text()
     printed = {}
-    for name, number in re.findall(r"(?m)^(\S+) = (\S+)$", done.stdout):
+    for name, number in re.findall(r"(?m)^(\S+) = (\S+)$", log):
         printed.setdefault(name, []).append(float(number))
-    assert len(printed) >= 16, done.stdout
+    assert len(printed) >= 16, log
 
     # the same currents at the operating point and the same admittances at 5 GHz, to a part in 10^4
     for part in "pn":
