@@ -38,8 +38,11 @@ flow:
 BLOCKS := $(basename $(notdir $(wildcard layout/hinco_*.py)))
 layout: $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
+# The kit's PCell library writes some PCell modules to TMPDIR under fixed names, loads and deletes them, so two
+# KLayout runs at once (planted layout faults build in parallel) can delete each other's. Each run gets its own.
 build/layout/%.gds: layout/%.py layout/drawing.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
 
 # Magic's extraction of every drawn block, written by signoff from the block's own configuration, and the
 # netlist that the circuit's benches simulate, the same with each transistor's fingers merged
