@@ -697,3 +697,4 @@ Centre tap at 1.252 V.
 | Kick pulse 0.96 V and 12.6 fC on the extraction against 1.07 V and 23.3 fC on the schematic (typical) | The NAND's slow edge into the inv_4 decided the pulse's height inside a window of about the same length, so the wiring set the seed | A tapered inv_2, inv_4, inv_8 driver, full height at every corner, 53 fC at typical |
 | LVS of the buffer refused its wire estimates | The `cparasitic` loads of the schematic are ideal elements with nothing drawn to match | Removed from the schematic once the block was drawn, since the extraction holds the wiring |
 | Start-up loop gain 2.77 against 3.12 at typical, code 7, once the extracted fingers were merged | The fingers were first written as one device with ng, whose gate resistance in the kit grows with ng (184 against 34 uS of gate conductance at 5 GHz on the pair) | The fingers become m of one device, which simulates as the fingers |
+| A clean-clone CI of 9416aa0 failed the core's planted bank-code fault (no LVS item went from pass to fail) | The core's and the header's fault builds ran `make -B layout` at once, and the kit's PCell library loads some modules from fixed file names in TMPDIR and deletes them, so one KLayout run lost a module and its core build printed the error without failing; 14 of 48 KLayout runs, 6 at a time, failed this way | Each layout build runs KLayout with its own TMPDIR (Makefile), 0 of 48 failed the same way |
