@@ -2,8 +2,8 @@
 
 Each block's large-signal admittance is the fundamental of its current with
 the tank's differential voltage held to a sine of the oscillation's
-amplitude. The blocks sit in a whole tank (coils, header, the core split into
-its pair, varactors, bank and wiring, buffer, kick and routing), each behind
+amplitude. The blocks sit in a whole tank (coils, and the analog part split
+into its pair, varactors, bank, wiring, buffer, kick and header), each behind
 its own ammeters, and a floating source sets the differential voltage while
 the coils and header leave the common mode free. The common-mode swing at
 twice the frequency that the implicit common-mode resonance brings moves the
@@ -41,7 +41,7 @@ AMPLITUDES = (0.05, 0.5, 1.0, 1.4, 1.7, 2.0, 2.3, 2.6)
 UPPER = 3
 BASE = (4, 0.6)
 SUPPLY_STEP = 0.05
-BLOCKS = ("pair", "varactors", "bank", "wiring", "buffer", "kick")
+BLOCKS = ("pair", "varactors", "bank", "wiring", "buffer", "kick", "header")
 CODE_POINTS = tuple((code, 0.6) for code in range(8)) + ((0, 0.2), (0, 1.0), (7, 0.2), (7, 1.0))
 TUNES = (0.2, 0.4, 0.6, 0.8, 1.0)
 RECORD_TUNES = tuple(np.round(np.arange(0.2, 1.001, 0.1), 3))
@@ -50,7 +50,6 @@ SETTLE = 12e-9
 # circuit, so one instance a deck runs a group in about 60% of the time that one deck of them all takes.
 CHUNK = 1
 WINDOW = 4e-9
-TANK = ("tank_p", "tank_n", "ct")
 
 
 def _note(text):
@@ -83,58 +82,39 @@ def fundamental(time, current, amplitude, frequency, cycles=FOURIER):
     return in_phase / amplitude, quadrature / (omega * amplitude), mean
 
 
-def routing(path):
-    """The macro's estimated wiring capacitors on the tank and centre-tap nets, as the words of their lines."""
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or not (words[0][0] in "cC" or "cparasitic" in words[1:]):
-            continue
-        nets = netlist.nets(words)
-        if any(net in TANK for net in nets) and all(net in TANK or net == "vss" for net in nets):
-            found.append(words)
-    if not found:
-        raise BenchError(f"{path} holds no wiring on the tank nets")
-    return found
+def tank_instance(key, code, tune, supply, split, source, about):
+    """One whole tank, its differential voltage set by a source, each block behind two ammeters v<key>_<block>_p and _n.
 
-
-def tank_instance(key, code, tune, supply, wiring, source, about):
-    """One whole tank, its differential voltage set by a source, each block behind two ammeters v<key>_<block>_p and _n."""
-    bits = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(3))
-    nodes = {"tank_p": f"{key}_p", "tank_n": f"{key}_n", "ct": f"{key}_ct", "vss": "0"}
+    The header's block sits between the supply and the tank's centre tap.
+    """
+    nodes = {"vdd": supply, "vss": "0", "core_pd": "lo", "buf_pd": "lo", "kick": "lo", "buf_en": supply,
+             "vtune": f"{key}_tune", "out_p": f"{key}_out_p", "out_n": f"{key}_out_n", "ct": f"{key}_ct"}
+    nodes.update({f"code{bit}": "hi" if (code >> bit) & 1 else "lo" for bit in range(3)})
+    unknown = [port for port in split.ports if port not in nodes and port not in ("tank_p", "tank_n")]
+    if unknown:
+        raise BenchError(f"{split.name} has a port {', '.join(unknown)} that the tank does not drive")
     lines = [f"* tank {key}: code {code}, tune {tune:g} V, {about}",
              f"v{key}_tune {key}_tune 0 {tune:.6f}",
-             f"x{key}_hdr {supply} 0 {key}_ct lo hinco_header",
              f"x{key}_coil {key}_p {key}_n {key}_ct hinco_coils",
              f"v{key}_dm {key}_p {key}_n {source}"]
     for block in BLOCKS:
         lines += [f"v{key}_{block}_p {key}_p {key}_{block}_p 0", f"v{key}_{block}_n {key}_n {key}_{block}_n 0"]
-    pins = {block: (f"{key}_{block}_p", f"{key}_{block}_n") for block in BLOCKS}
-    for block in ("pair", "varactors", "bank", "wiring"):
-        if block == "wiring" and not wiring["core"]:
+    for block in BLOCKS:
+        # a schematic has no wiring, whose ammeters then read nothing
+        if not split.lines[block]:
             continue
-        plus, minus = pins[block]
-        lines.append(f"x{key}_{block} {plus} {minus} {key}_tune {bits} {supply} 0 hinco_core_{block}")
-    plus, minus = pins["wiring"]
-    for words in wiring["routing"]:
-        local = {**nodes, "tank_p": plus, "tank_n": minus}
-        lines.append(" ".join([f"{words[0]}_{key}"] + [local.get(word, word) for word in words[1:]]))
-    plus, minus = pins["buffer"]
-    lines.append(f"x{key}_buf {plus} {minus} lo {supply} {key}_out_p {key}_out_n {supply} 0 hinco_buffer")
-    plus, minus = pins["kick"]
-    # in the macro the kick's own device is on tank_n and its matching one on tank_p
-    lines.append(f"x{key}_kick lo {minus} {plus} {supply} 0 hinco_kick")
+        pins = {**nodes, "tank_p": f"{key}_{block}_p", "tank_n": f"{key}_{block}_n"}
+        lines.append(f"x{key}_{block} {' '.join(pins[port] for port in split.ports)} {split.name}_{block}")
     return lines
 
 
 def tank_setup(root, folder, header, cells):
-    """The decks' includes, with the core split into its blocks in core_parts.spice, and the wiring that the tanks take."""
-    _, parts = netlist.split_core(cells)
-    (folder / "core_parts.spice").write_text("\n\n".join(parts.values()) + "\n")
-    includes = [f'.include "{header}"', f'.include "{cells}"', f'.include "{folder / "core_parts.spice"}"',
-                f'.include "{root / "cells" / "hinco_analog.sp"}"',
+    """The decks' includes, with the analog part split into its blocks in analog_parts.spice, and the split."""
+    split = netlist.split_analog(cells)
+    (folder / "analog_parts.spice").write_text(split.text())
+    includes = [f'.include "{header}"', f'.include "{cells}"', f'.include "{folder / "analog_parts.spice"}"',
                 f'.include "{root / "benches" / "loads" / "hinco_tspc_div2.sp"}"']
-    return includes, {"core": "wiring" in parts, "routing": routing(root / "cells" / "hinco_analog.sp")}
+    return includes, split
 
 
 def tank_deck(title, includes, instances, supplies, stop, product):
@@ -204,13 +184,14 @@ def oscillator_deck(includes, points):
              "xic0 code0 code0n vdd 0 sg13g2_inv_1", "xic1 code1 code1n vdd 0 sg13g2_inv_1",
              "xic2 code2 code2n vdd 0 sg13g2_inv_1",
              "vtune tune_src 0 {vt}", "rtune tune_src vtune 1k",
-             "xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n hinco_analog",
+             "xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n tank_p tank_n ct hinco_analog",
+             "xcoil tank_p tank_n ct hinco_coils",
              "xldp out_p div_p vload 0 hinco_tspc_div2", "xldn out_n div_n vload 0 hinco_tspc_div2"]
-    commands = ["save xdut.tank_p xdut.tank_n"]
+    commands = ["save tank_p tank_n"]
     for code, tune in points:
         commands += [f"alterparam c{bit}={(code >> bit) & 1}" for bit in range(3)]
         commands += [f"alterparam vt={tune:g}", "reset", f"tran 2p {number(SETTLE)} {number(SETTLE - WINDOW - 1e-9)}",
-                     f"wrdata osc_{code}_{tune:g}.txt v(xdut.tank_p) v(xdut.tank_n)"]
+                     f"wrdata osc_{code}_{tune:g}.txt v(tank_p) v(tank_n)"]
     return "\n".join(lines + control(commands))
 
 
@@ -303,23 +284,23 @@ def supplies(vdd):
     return {"vdd": vdd, "vdd_low": vdd - SUPPLY_STEP, "vdd_high": vdd + SUPPLY_STEP, "hi": vdd}
 
 
-def _tanks(folder, includes, vdd, wiring, name, points):
+def _tanks(folder, includes, vdd, split, name, points):
     # one stop time for the whole group, so that its decks hold the same periods as one deck would
     stop = PERIODS / min(point[-1] for point in points)
     for deck, chunk in decks(name, points):
-        instances = [(key, tank_instance(key, code, tune, supply, wiring,
+        instances = [(key, tank_instance(key, code, tune, supply, split,
                                          f"dc 0 sin(0 {amplitude:.6f} {number(frequency)})", f"{amplitude:.4f} V peak"))
                      for key, code, tune, amplitude, supply, frequency in chunk]
         title = f"blocks in a tank with its differential voltage forced, {name}"
         simulate(folder, deck, tank_deck(title, includes, instances, supplies(vdd), stop, f"{deck}.txt"), [f"{deck}.txt"])
 
 
-def simulate_blocks(folder, includes, vdd, wiring):
+def simulate_blocks(folder, includes, vdd, split):
     simulate(folder, "coil", coil_deck(includes), ["coil.txt"])
-    _tanks(folder, includes, vdd, wiring, "preview", preview(vdd))
+    _tanks(folder, includes, vdd, split, "preview", preview(vdd))
     drives = drive_frequencies(folder, vdd, coil_from(folder / "coil.txt"))
     for name, points in conditions(vdd, drives).items():
-        _tanks(folder, includes, vdd, wiring, name, points)
+        _tanks(folder, includes, vdd, split, name, points)
     simulate(folder, "kick", kick_deck(includes, vdd - 0.1), ["kick.txt"])
 
 
@@ -380,7 +361,7 @@ def ledger_from(folder, vdd, supply="vdd", read_once=None):
     for code in (1, 2, 4):
         on_g, on_c = sampled(_curve(base if code == BASE[0] else rows(code, BASE[1], "vdd"), "bank"))
         units.append(hinco.Curve(axis, on_g - off_g, on_c - off_c))
-    fixed = {block: _curve(base, block) for block in ("buffer", "kick", "wiring")}
+    fixed = {block: _curve(base, block) for block in ("buffer", "kick", "wiring", "header")}
     centre = np.array([row[2] for row in sorted(base, key=lambda row: row[0])])
     return hinco.Ledger(vdd=supplies(vdd)[supply], coil=coil, pair=pair, varactors=varactors,
                         bank=hinco.Curve(axis, off_g, off_c), units=units, fixed=fixed, centre=centre, kick=kick)
@@ -397,8 +378,8 @@ def transistor_runs(folder, includes):
              [f"osc_{code}_{tune:g}.txt" for code, tune in CODE_POINTS])
     measured = {}
     for code, tune in CODE_POINTS:
-        data = waveforms.read_waveforms(folder / f"osc_{code}_{tune:g}.txt", required=("xdut.tank_p", "xdut.tank_n"))
-        frequency, swing = settled_figures(data[data.scale], data["xdut.tank_p"] - data["xdut.tank_n"], WINDOW)
+        data = waveforms.read_waveforms(folder / f"osc_{code}_{tune:g}.txt", required=("v(tank_p)", "v(tank_n)"))
+        frequency, swing = settled_figures(data[data.scale], data["v(tank_p)"] - data["v(tank_n)"], WINDOW)
         if not swing > 0.1:
             raise BenchError(f"the macro barely oscillates at code {code}, tune {tune:g} V ({swing:.3g} Vpp)")
         measured[(code, tune)] = (frequency, swing)
@@ -428,8 +409,8 @@ def run():
     started = clock.monotonic()
 
     # blocks in the tank
-    includes, wiring = tank_setup(root, folder, header, cells)
-    simulate_blocks(folder, includes, vdd, wiring)
+    includes, split = tank_setup(root, folder, header, cells)
+    simulate_blocks(folder, includes, vdd, split)
     read_once = readings(folder, vdd)
     ledger = ledger_from(folder, vdd, read_once=read_once)
     below, above = (ledger_from(folder, vdd, supply, read_once) for supply in ("vdd_low", "vdd_high"))

@@ -19,7 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import netlist, waveforms
+from measure import waveforms
+from measure.netlist import split_analog
 from measure.spice import BenchError, command_main, code_setting, control, macro, number, setting, simulate, spiceinit
 from measure.oscillation import cycle_swing, rising_crossings
 from measure.phase_noise import (BOLTZMANN, TWO_PI, Isf, coil_dbc, cross_spectra, cycle_average, dbc, flicker_terms,
@@ -39,9 +40,8 @@ SETTLE = 6e-9
 OFFSET = 1e6
 TUNE_STEP = 0.1
 CURRENTS = ("pp", "nn", "dd", "cc")
-GROUPS = (("pair", "xdut.xcore.xpair"), ("coil", "xdut.xcoil"), ("bank", "xdut.xcore.xbank"),
-          ("varactors", "xdut.xcore.xvar"), ("buffer", "xdut.xbuf"), ("kick", "xdut.xkick"),
-          ("header", "xdut.xhdr"))
+SHARES = ("pair", "coil", "bank", "varactors", "buffer", "kick", "header")
+COIL = "xcoil"
 
 
 def injection_times(crossing, period, count=POINTS, spacing=SPACING, repeat=1):
@@ -200,25 +200,22 @@ def instance_path(device):
     return rest if len(head) == 1 and rest.startswith("x") else device
 
 
-def core_blocks(path, core="hinco_core", prefix="xdut.xcore"):
-    """Block of each device of a flat (extracted) core, from its connections: {instance path: group}.
+def analog_blocks(split, instance="xdut"):
+    """Block of every element of the analog part by its instance path in the deck: {path: group}.
 
-    A core that still holds its blocks as subcircuits gives an empty map, and
-    the instance prefixes apply.
+    The wiring's capacitors make no noise, so any noise of the wiring counts
+    with the rest.
     """
-    ports, body = netlist.subckt(path, core)
-    devices = [line.split() for line in body if line[0] in "xX"]
-    if any(words[-1] in netlist.BLOCKS for words in devices):
-        return {}
-    return {f"{prefix}.{words[0].lower()}": netlist.group(words, ports) for words in devices}
+    return {f"{instance}.{path}": group if group in SHARES else "rest" for path, group in split.owners.items()}
 
 
-def device_shares(devices, total, tolerance=1e-3, blocks=None):
+def device_shares(devices, total, blocks, tolerance=1e-3):
     """Fraction of the output noise power from each group of instances, the rest included.
 
     The entries are amplitudes, so they are squared before they are added,
-    and their squares must add up to the total amplitude squared. blocks maps the
-    devices of a flat core to their groups (core_blocks).
+    and their squares must add up to the total amplitude squared. blocks maps
+    the instance paths of the analog part's elements to their groups
+    (analog_blocks), and the coils are the instance COIL.
     """
     if not devices:
         raise ValueError("no device noise entries")
@@ -227,14 +224,13 @@ def device_shares(devices, total, tolerance=1e-3, blocks=None):
         raise ValueError("the total or a device entry is not finite and positive")
     if abs(sum(power.values()) - total ** 2) > tolerance * total ** 2:
         raise ValueError(f"the device entries add up to {sum(power.values()) / total ** 2:.6g} of the total")
-    shares = {name: 0.0 for name, _ in GROUPS}
+    shares = {name: 0.0 for name in SHARES}
     shares["rest"] = 0.0
+    owners = {**blocks, COIL: "coil"}
     for device, value in power.items():
-        path = instance_path(device)
-        group = next((group for prefix, group in (blocks or {}).items()
-                      if path == prefix or path.startswith(prefix + ".")), None)
-        group = group or next((name for name, prefix in GROUPS
-                               if path == prefix or path.startswith(prefix + ".")), "rest")
+        steps = instance_path(device).split(".")
+        prefixes = (".".join(steps[:count]) for count in range(len(steps), 0, -1))
+        group = next((owners[prefix] for prefix in prefixes if prefix in owners), "rest")
         shares[group] += value / total ** 2
     return shares
 
@@ -244,14 +240,14 @@ def _preset(tune):
     # the larger preset of the tuning bench pumps the bank's side nodes, whose slow return then
     # drifts the frequency under the injections
     return ["", "* preset oscillation, near the settled energy",
-            f".ic v(xdut.tank_p)={{0.9*vdd+0.09}} v(xdut.tank_n)={{0.9*vdd-0.09}} v(vtune)={tune:g}"]
+            f".ic v(tank_p)={{0.9*vdd+0.09}} v(tank_n)={{0.9*vdd-0.09}} v(vtune)={tune:g}"]
 
 
 def settle_deck(macro, tune, name="settle"):
     lines = ["hinco pnoise: settled cycle from a preset oscillation", *macro, *_preset(tune)]
-    lines += control(["save xdut.tank_p xdut.tank_n xdut.ct",
+    lines += control(["save tank_p tank_n ct",
                        f"tran 2p {number(SETTLE)} 0 2p",
-                       f"wrdata {name}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.ct)"])
+                       f"wrdata {name}.txt v(tank_p) v(tank_n) v(ct)"])
     return "\n".join(lines)
 
 
@@ -262,13 +258,13 @@ def _pwl(name, plus, minus, corners):
 def isf_deck(macro, tune, differential, common, stop, name):
     lines = ["hinco pnoise: charge injections into the tank", *macro, *_preset(tune), "",
              "* differential pulses from tank_n into tank_p"]
-    lines += _pwl("iinjd", "xdut.tank_n", "xdut.tank_p", differential)
+    lines += _pwl("iinjd", "tank_n", "tank_p", differential)
     lines += ["", "* common-mode pulses from ground into both sides"]
-    lines += _pwl("iinjp", "0", "xdut.tank_p", common)
-    lines += _pwl("iinjn", "0", "xdut.tank_n", common)
-    lines += control(["save xdut.tank_p xdut.tank_n",
+    lines += _pwl("iinjp", "0", "tank_p", common)
+    lines += _pwl("iinjn", "0", "tank_n", common)
+    lines += control(["save tank_p tank_n",
                        f"tran 2p {number(stop)} 0 2p",
-                       f"wrdata {name}.txt v(xdut.tank_p) v(xdut.tank_n)"])
+                       f"wrdata {name}.txt v(tank_p) v(tank_n)"])
     return "\n".join(lines)
 
 
@@ -276,8 +272,8 @@ def noise_deck(macro, frequency, bias, zero):
     """Four short-circuit tank currents at every bias point, device lists at point zero, and the tune pin."""
     lines = ["hinco pnoise: short-circuit tank noise at bias points", *macro, "",
              "* tank forced, currents into 1 ohm: i_p, i_n, (i_p - i_n) / 2 and (i_p + i_n) / 2",
-             f"vsense_p xdut.tank_p 0 dc {bias['tank_p'][0]:.6f} ac 1",
-             f"vsense_n xdut.tank_n 0 dc {bias['tank_n'][0]:.6f}",
+             f"vsense_p tank_p 0 dc {bias['tank_p'][0]:.6f} ac 1",
+             f"vsense_n tank_n 0 dc {bias['tank_n'][0]:.6f}",
              "hpp pp 0 vsense_p 1",
              "hnn nn 0 vsense_n 1",
              "hdd dd 0 poly(2) vsense_p vsense_n 0 0.5 -0.5",
@@ -285,7 +281,7 @@ def noise_deck(macro, frequency, bias, zero):
              "",
              "* centre tap at its bias, open at the offset and the carrier",
              f"vbias_c bias_c 0 dc {bias['ct'][0]:.6f}",
-             "lbias_c bias_c xdut.ct 1e6",
+             "lbias_c bias_c ct 1e6",
              "",
              "* lone coil for its differential inductance and loss",
              "xlm lm_p lm_n 0 hinco_coils",
@@ -324,9 +320,9 @@ def _note(text):
 
 def _settled(folder, name):
     """Time, differential signal, late rising crossings, frequency and peak of a settle run."""
-    settled = waveforms.read_waveforms(folder / f"{name}.txt", required=("xdut.tank_p", "xdut.tank_n"))
+    settled = waveforms.read_waveforms(folder / f"{name}.txt", required=("v(tank_p)", "v(tank_n)", "v(ct)"))
     time = settled[settled.scale]
-    signal = settled["xdut.tank_p"] - settled["xdut.tank_n"]
+    signal = settled["v(tank_p)"] - settled["v(tank_n)"]
     crossings = rising_crossings(time, signal)
     late = crossings[crossings > SETTLE / 2]
     if late.size < 12:
@@ -372,6 +368,7 @@ def run():
     temperature = float(setting("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    blocks = analog_blocks(split_analog(netlist))
     awake = macro(root, header, netlist, code, tune)
     started = clock.monotonic()
     _note(f"phase noise estimate at code {code}, tune {tune:g} V, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
@@ -392,7 +389,7 @@ def run():
         _note(f"the period still drifts by {drift:.2g} over the settled cycles")
     time = settled[settled.scale]
     period = 1 / frequency
-    nodes = {name: settled[f"xdut.{name}"] for name in ("tank_p", "tank_n", "ct")}
+    nodes = {name: settled[f"v({name})"] for name in ("tank_p", "tank_n", "ct")}
     phase, bias = cycle_samples(time, nodes, late[-2], late[-1])
     zero = int(np.argmin(np.abs(bias["tank_p"] - bias["tank_n"])))
 
@@ -412,7 +409,6 @@ def run():
     capacitance = 1 / ((TWO_PI * frequency) ** 2 * inductance)
     charge_max = capacitance * peak
     at_offset, at_carrier = _noise_lists(folder, frequency)
-    blocks = core_blocks(netlist)
     shares = _shares(folder, "dd", 1, "share_", blocks)
     shares.update(_shares(folder, "cc", 0, "share_cm_", blocks))
     tune_axis, tune_columns = read_noise_raw(folder / "devices_tune.raw")
@@ -430,9 +426,9 @@ def run():
         differential = triangle_pwl(moments[0::2], sign * charge, WIDTH)
         common_mode = triangle_pwl(moments[1::2], sign * COMMON_STEP * charge, WIDTH)
         simulate(folder, name, isf_deck(awake, tune, differential, common_mode, stop, name), [f"{name}.txt"])
-        perturbed = waveforms.read_waveforms(folder / f"{name}.txt", required=("xdut.tank_p", "xdut.tank_n"))
+        perturbed = waveforms.read_waveforms(folder / f"{name}.txt", required=("v(tank_p)", "v(tank_n)"))
         runs[name] = isf_from_injections(perturbed[perturbed.scale],
-                                         perturbed["xdut.tank_p"] - perturbed["xdut.tank_n"],
+                                         perturbed["v(tank_p)"] - perturbed["v(tank_n)"],
                                          moments, sign * charge, FIT, GAP, width=WIDTH)
     split = {}
     for mode, part, scale in (("dm", slice(0, None, 2), 1), ("cm", slice(1, None, 2), COMMON_STEP)):
@@ -485,8 +481,8 @@ def run():
     if not all(np.isfinite(list(figures.values()))):
         raise BenchError("a figure is not finite")
 
-    largest = max((name for name, _ in GROUPS), key=lambda name: shares[f"share_{name}"])
-    largest_cm = max((name for name, _ in GROUPS), key=lambda name: shares[f"share_cm_{name}"])
+    largest = max(SHARES, key=lambda name: shares[f"share_{name}"])
+    largest_cm = max(SHARES, key=lambda name: shares[f"share_cm_{name}"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     _note(f"f0 {frequency / 1e9:.4f} GHz, swing {2 * peak:.3f} Vpp, L_dm {inductance * 1e9:.3f} nH, "
           f"R_p {resistance:.0f} ohm, C_dm {capacitance * 1e15:.1f} fF, dq {charge * 1e15:.3f} fC, "

@@ -35,12 +35,11 @@ def code_setting():
 
 
 def macro(root, header, netlist, code, tune, quiet_tune=False):
-    """The analog macro awake at a code and tune voltage, its pins driven from kit inverters, divider loads on its outputs."""
+    """The analog macro and its coils awake at a code and tune voltage, pins from kit inverters, divider loads."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{root / "cells" / "hinco_analog.sp"}"',
         f'.include "{root / "benches" / "loads" / "hinco_tspc_div2.sp"}"',
         "",
         "vdd vdd 0 {vdd}",
@@ -62,7 +61,8 @@ def macro(root, header, netlist, code, tune, quiet_tune=False):
         f"vtune tune_src 0 {tune:g}",
         "rtune tune_src vtune 1k" + (" noisy=0" if quiet_tune else ""),
         "",
-        "xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n hinco_analog",
+        "xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n tank_p tank_n ct hinco_analog",
+        "xcoil tank_p tank_n ct hinco_coils",
         "xldp out_p div_p vload 0 hinco_tspc_div2",
         "xldn out_n div_n vload 0 hinco_tspc_div2",
     ]

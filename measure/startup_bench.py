@@ -1,9 +1,9 @@
 """Start-up loop gain: the pair's negative conductance over the rest of the tank's loss, on one circuit.
 
-The core's netlist, extracted where the configuration draws it, is split into
-its blocks, and each block of a whole tank sits behind its own ammeters as in
-the model bench. A floating AC source sets the differential voltage at the
-awake operating point and leaves the common mode free. The pair's admittance
+The analog part's netlist, extracted where the configuration draws it, is
+split into its blocks, and each block of a whole tank sits behind its own
+ammeters as in the model bench. A floating AC source sets the differential
+voltage at the awake operating point and leaves the common mode free. The pair's admittance
 is its ammeters' current, the rest of the tank's is the source's current less
 the pair's, and both are read at the differential resonance, where the whole
 tank's susceptance rises through zero.
@@ -22,13 +22,13 @@ TUNE = 0.6
 SWEEP = (501, 3e9, 8e9)
 
 
-def deck(includes, wiring, vdd):
+def deck(includes, split, vdd):
     lines = ["hinco startup: the awake tank's admittances at codes 0 and 7, tune 0.6 V", *includes, "",
              "vlow lo 0 0", f"vsupply_vdd vdd 0 {vdd:.6f}", f"vsupply_hi hi 0 {vdd:.6f}", f"vload vload 0 {vdd:.6f}"]
     vectors = []
     for code in CODES:
         key = f"s{code}"
-        lines += tank_instance(key, code, TUNE, "vdd", wiring, "dc 0 ac 1", "differential AC drive")
+        lines += tank_instance(key, code, TUNE, "vdd", split, "dc 0 ac 1", "differential AC drive")
         lines += [f"x{key}_ldp {key}_out_p {key}_div_p vload 0 hinco_tspc_div2",
                   f"x{key}_ldn {key}_out_n {key}_div_n vload 0 hinco_tspc_div2"]
         vectors += [f"i(v{key}_dm)", f"i(v{key}_pair_p)", f"i(v{key}_pair_n)"]
@@ -71,8 +71,8 @@ def run():
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
 
-    includes, wiring = tank_setup(root, folder, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
-    simulate(folder, "startup", deck(includes, wiring, vdd), ["startup.txt"])
+    includes, split = tank_setup(root, folder, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
+    simulate(folder, "startup", deck(includes, split, vdd), ["startup.txt"])
     vectors = [f"i(v{name})" for code in CODES for name in (f"s{code}_dm", f"s{code}_pair_p", f"s{code}_pair_n")]
     data = waveforms.read_waveforms(folder / "startup.txt", required=tuple(vectors), min_rows=4)
     found = {}

@@ -5,6 +5,7 @@ fundamental, with the tank's differential voltage a sine of peak amplitude A,
 and the pair also by the DC current it draws through the centre tap. Then
 
     C(code, vtune, A) = C_pair(code, vtune) + C_varactors(vtune) + C_bank(code) + C_buffer + C_kick + C_wiring
+                        + C_header
     f = 1 / (2 pi sqrt(L_dm(f) C))
     G_pair(A) + G_rest(code, vtune, A) + G_coil(f) = 0          (energy balance, sets A)
     df/dvdd from the ledgers at vdd - dv and vdd + dv            (pushing, through the centre tap)
@@ -153,7 +154,7 @@ class Ledger:
     varactors: Surface       # against vtune
     bank: Curve              # every unit off
     units: list              # the 1, 2 and 4 cells on, minus off
-    fixed: dict = field(default_factory=dict)  # buffer, kick, wiring
+    fixed: dict = field(default_factory=dict)  # buffer, kick, wiring, header
     centre: np.ndarray = None  # the tank's mean voltage at each of the pair's amplitudes
     kick: Kick = None
 

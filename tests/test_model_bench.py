@@ -6,7 +6,6 @@ import pytest
 from measure import model_bench, netlist, waveforms
 from measure.spice import BenchError
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = 5e9
 OMEGA = 2 * np.pi * FREQUENCY
@@ -56,39 +55,47 @@ def test_fundamental_refuses_a_short_or_garbled_run():
         model_bench.fundamental(time, current, 0.0, FREQUENCY)
 
 
-def test_split_core_puts_every_element_in_one_group():
-    ports, parts = netlist.split_core(CASES / "core_flat.sp")
-    assert ports[:3] == ["tank_p", "tank_n", "vtune"]
-    assert set(parts) == {"pair", "varactors", "bank", "wiring"}
-    assert "X2 " in parts["pair"] and "X3 " in parts["pair"]
-    assert "X4 " in parts["varactors"]
-    for name in ("X0 ", "X1 ", "X5 ", "X6 "):
-        assert name in parts["bank"]
-    assert "C0 tank_p vss" in parts["wiring"]
-    assert all(text.startswith(f".subckt hinco_core_{name} tank_p tank_n") for name, text in parts.items())
+def test_tank_instance_puts_each_group_behind_its_own_ammeters():
+    split = netlist.split_analog(CASES / "analog_flat.sp")
+    lines = model_bench.tank_instance("t0", 5, 0.6, "vdd_low", split, "dc 0 sin(0 1 5e9)", "1 V peak")
+    for block in model_bench.BLOCKS:
+        assert f"vt0_{block}_p t0_p t0_{block}_p 0" in lines and f"vt0_{block}_n t0_n t0_{block}_n 0" in lines
+    instances = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("xt0_")}
+    assert instances.pop("xt0_coil") == ["t0_p", "t0_n", "t0_ct", "hinco_coils"]
+    assert sorted(instances) == sorted(f"xt0_{block}" for block in model_bench.BLOCKS)
+    for block in model_bench.BLOCKS:
+        pins = dict(zip(split.ports, instances[f"xt0_{block}"]))
+        assert instances[f"xt0_{block}"][-1] == f"hinco_analog_{block}"
+        assert pins["tank_p"] == f"t0_{block}_p" and pins["tank_n"] == f"t0_{block}_n"
+        assert pins["ct"] == "t0_ct" and pins["vdd"] == "vdd_low" and pins["vss"] == "0"
+        assert [pins[f"code{bit}"] for bit in range(3)] == ["hi", "lo", "hi"]
+        assert (pins["core_pd"], pins["buf_pd"], pins["kick"], pins["buf_en"]) == ("lo", "lo", "lo", "vdd_low")
+        assert pins["vtune"] == "t0_tune" and pins["out_p"] == "t0_out_p"
+    assert "vt0_dm t0_p t0_n dc 0 sin(0 1 5e9)" in lines and "vt0_tune t0_tune 0 0.600000" in lines
 
 
-def test_split_core_of_the_schematic_follows_its_blocks():
-    _, parts = netlist.split_core(ROOT / "cells" / "hinco_core.sp")
-    assert set(parts) == {"pair", "varactors", "bank"}
-    assert "hinco_varactor" in parts["varactors"] and "hinco_pair" in parts["pair"]
+def test_tank_instance_of_a_schematic_leaves_the_wiring_out(schematic):
+    lines = model_bench.tank_instance("t1", 0, 0.2, "vdd", netlist.split_analog(schematic), "dc 0", "none")
+    assert not any(line.startswith("xt1_wiring ") for line in lines)
+    assert "vt1_wiring_p t1_p t1_wiring_p 0" in lines
+    assert any(line.startswith("xt1_header ") for line in lines)
 
 
-def test_split_core_refuses_a_core_without_a_pair(tmp_path):
-    text = (CASES / "core_flat.sp").read_text().replace("X2 vss tank_p tank_n vss sg13_hv_nmos w=5u l=0.45u\n", "")
-    text = text.replace("X3 tank_p tank_n vss vss sg13_hv_nmos w=5u l=0.45u\n", "")
-    path = tmp_path / "core.sp"
+def test_tank_instance_refuses_a_port_it_does_not_drive(tmp_path):
+    text = (CASES / "analog_flat.sp").read_text().replace("tank_p tank_n\n+ ct", "tank_p tank_n\n+ ct spare")
+    path = tmp_path / "analog.sp"
     path.write_text(text)
-    with pytest.raises(ValueError, match="pair"):
-        netlist.split_core(path)
-    with pytest.raises(ValueError, match="no subcircuit"):
-        netlist.split_core(path, core="hinco_other")
+    with pytest.raises(BenchError, match="spare"):
+        model_bench.tank_instance("t0", 5, 0.6, "vdd", netlist.split_analog(path), "dc 0", "none")
 
 
-def test_routing_takes_the_wiring_capacitors_and_not_the_coils():
-    found = model_bench.routing(ROOT / "cells" / "hinco_analog.sp")
-    assert sorted(words[1] for words in found) == ["ct", "tank_n", "tank_p"]
-    assert all("cparasitic" in words for words in found)
+def test_oscillator_deck_runs_the_macro_with_its_coils_beside_it():
+    deck = model_bench.oscillator_deck([".include cells.spice"], [(3, 0.6)]).splitlines()
+    assert ("xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n tank_p tank_n ct hinco_analog"
+            in deck)
+    assert "xcoil tank_p tank_n ct hinco_coils" in deck
+    assert "save tank_p tank_n" in deck and "wrdata osc_3_0.6.txt v(tank_p) v(tank_n)" in deck
+    assert not any("hinco_analog.sp" in line for line in deck)
 
 
 def write_table(path, columns):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import pnoise_bench, spice
+from measure import netlist, pnoise_bench, spice
 from measure.phase_noise import Isf
 
 TWO_PI = 2 * np.pi
@@ -175,11 +175,12 @@ def test_device_noise_from_a_raw_file():
     axis, columns = pnoise_bench.read_noise_raw(CASE)
     assert np.allclose(axis, [1e6, 5e9])
     devices = pnoise_bench.device_noise(columns, 1)
-    assert sorted(devices) == ["r.xdut.xcoil.rser", "r.xdut.xcore.xbank.rsw", "r.xdut.xcore.xpair.rleft",
+    assert sorted(devices) == ["r.xcoil.rser", "r.xdut.xcore.xbank.rsw", "r.xdut.xcore.xpair.rleft",
                                "r.xdut.xcore.xpair.rright", "rload"]
     # the resistors are in parallel, so each one's share is its conductance over the sum (rtune is noisy=0)
     conductance = {"pair": 1 / 2 + 1 / 3, "bank": 1 / 5, "coil": 1 / 4, "rest": 1 / 10}
-    shares = pnoise_bench.device_shares(devices, float(columns["onoise_spectrum"][1]))
+    blocks = {"xdut.xcore.xpair.rleft": "pair", "xdut.xcore.xpair.rright": "pair", "xdut.xcore.xbank.rsw": "bank"}
+    shares = pnoise_bench.device_shares(devices, float(columns["onoise_spectrum"][1]), blocks)
     for name, value in conductance.items():
         assert shares[name] == pytest.approx(value / sum(conductance.values()), rel=1e-6)
     assert shares["header"] == 0 and shares["varactors"] == 0
@@ -196,17 +197,17 @@ def test_device_totals_and_paths():
                "onoise_n.xdut.xbuf.xbias_p.nr1_body": np.array([0.6])}
     devices = pnoise_bench.device_noise(columns, 0)
     assert devices == {"n.xdut.xhdr.xmh.nsg13_lv_pmos": 3.0, "n.xdut.xbuf.xbias_p.nr1": 4.0}
-    shares = pnoise_bench.device_shares(devices, 5.0)
+    shares = pnoise_bench.device_shares(devices, 5.0, {"xdut.xhdr": "header", "xdut.xbuf.xbias_p": "buffer"})
     assert shares["header"] == pytest.approx(9 / 25) and shares["buffer"] == pytest.approx(16 / 25)
     assert pnoise_bench.instance_path("n.xdut.xcore.xpair.xm1.nsg13_hv_nmos") == "xdut.xcore.xpair.xm1.nsg13_hv_nmos"
     assert pnoise_bench.instance_path("rtune") == "rtune"
-    assert pnoise_bench.device_shares({"r.xdut.xcorex.r1": 1.0}, 1.0)["rest"] == 1.0
+    assert pnoise_bench.device_shares({"r.xdut.xcorex.r1": 1.0}, 1.0, {"xdut.xcore": "bank"})["rest"] == 1.0
 
 
 @pytest.mark.parametrize("case", ["sum", "amplitudes", "empty", "total", "nan"])
 def test_bad_device_shares_fail(case):
-    devices, total = {"r.xdut.xcoil.r1": 3.0, "r.xdut.xhdr.r2": 4.0}, 5.0
-    pnoise_bench.device_shares(devices, total)
+    devices, total = {"r.xcoil.r1": 3.0, "r.xdut.xhdr.r2": 4.0}, 5.0
+    pnoise_bench.device_shares(devices, total, {})
     if case == "sum":
         total = 5.1
     elif case == "amplitudes":
@@ -218,7 +219,7 @@ def test_bad_device_shares_fail(case):
     elif case == "nan":
         devices["r.xdut.xhdr.r2"] = np.nan
     with pytest.raises(ValueError):
-        pnoise_bench.device_shares(devices, total)
+        pnoise_bench.device_shares(devices, total, {})
 
 
 @pytest.mark.parametrize("case", ["count", "values", "text", "empty"])
@@ -254,7 +255,8 @@ def test_noise_deck_frees_the_centre_tap():
     macro = spice.macro(Path("/p"), "h", "c", 4, 0.6, quiet_tune=True)
     deck = pnoise_bench.noise_deck(macro, 4.9e9, bias, 1).splitlines()
     assert not any(line.startswith("vsense_c") for line in deck)
-    assert "lbias_c bias_c xdut.ct 1e6" in deck and "alter vbias_c dc = 1.070000" in deck
+    assert "lbias_c bias_c ct 1e6" in deck and "alter vbias_c dc = 1.070000" in deck
+    assert "vsense_p tank_p 0 dc 1.500000 ac 1" in deck and "vsense_n tank_n 0 dc 0.700000" in deck
     noise = [line for line in deck if line.startswith("noise ")]
     assert len(noise) == 9 and noise[-1].startswith("noise v(vtune)") and noise[-1].endswith(" 1")
     assert [line.split()[1] for line in noise[:4]] == ["v(pp)", "v(nn)", "v(dd)", "v(cc)"]
@@ -273,18 +275,43 @@ def test_missing_setting_fails(monkeypatch, capsys):
     assert captured.out == "" and "SIGNOFF_DIR" in captured.err
 
 
-def test_flat_core_devices_fall_into_their_blocks():
-    blocks = pnoise_bench.core_blocks(CASE.parent / "core_flat.sp")
-    assert blocks == {"xdut.xcore.x0": "bank", "xdut.xcore.x1": "bank", "xdut.xcore.x2": "pair",
-                      "xdut.xcore.x3": "pair", "xdut.xcore.x4": "varactors", "xdut.xcore.x5": "bank",
-                      "xdut.xcore.x6": "bank"}
-    devices = {"n.xdut.xcore.x2.nsg13_hv_nmos": 3.0, "n.xdut.xcore.x5.nsg13_hv_nmos": 4.0}
-    shares = pnoise_bench.device_shares(devices, 5.0, blocks=blocks)
+def test_macro_holds_the_analog_part_and_its_coils():
+    lines = spice.macro(Path("/p"), "h.spice", "cells.spice", 4, 0.6)
+    assert ("xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n tank_p tank_n ct hinco_analog"
+            in lines)
+    assert "xcoil tank_p tank_n ct hinco_coils" in lines
+    assert '.include "cells.spice"' in lines and not any("hinco_analog.sp" in line for line in lines)
+
+
+def test_decks_probe_the_tank_at_the_top_level():
+    macro = spice.macro(Path("/p"), "h", "c", 4, 0.6)
+    settle = pnoise_bench.settle_deck(macro, 0.6).splitlines()
+    assert "wrdata settle.txt v(tank_p) v(tank_n) v(ct)" in settle
+    assert ".ic v(tank_p)={0.9*vdd+0.09} v(tank_n)={0.9*vdd-0.09} v(vtune)=0.6" in settle
+    corners = np.array([[0.0, 0.0], [1e-9, 0.0], [1.1e-9, 1e-3], [1.2e-9, 0.0]])
+    isf = pnoise_bench.isf_deck(macro, 0.6, corners, corners, 2e-9, "isf_plus").splitlines()
+    assert "iinjd tank_n tank_p pwl(" in isf
+    assert "iinjp 0 tank_p pwl(" in isf and "iinjn 0 tank_n pwl(" in isf
+    assert not any("xdut." in line for line in settle + isf)
+
+
+def test_flat_analog_devices_fall_into_their_blocks():
+    blocks = pnoise_bench.analog_blocks(netlist.split_analog(CASE.parent / "analog_flat.sp"))
+    assert blocks["xdut.x0"] == "pair" and blocks["xdut.x2"] == "varactors" and blocks["xdut.x7"] == "bank"
+    assert blocks["xdut.x15"] == "header" and blocks["xdut.x19"] == "kick" and blocks["xdut.x22"] == "buffer"
+    # the wiring's capacitors make no noise and count with the rest
+    assert blocks["xdut.c0"] == "rest" and blocks["xdut.rfloat1"] == "rest"
+    devices = {"n.xdut.x1.nsg13_hv_nmos": 3.0, "n.xdut.x7.nsg13_hv_nmos": 4.0}
+    shares = pnoise_bench.device_shares(devices, 5.0, blocks)
     assert shares["pair"] == pytest.approx(0.36) and shares["bank"] == pytest.approx(0.64)
     assert shares["rest"] == 0.0
 
 
-def test_core_with_blocks_gives_no_map(tmp_path):
-    netlist = tmp_path / "core.sp"
-    netlist.write_text(".subckt hinco_core tank_p tank_n vss\nxpair tank_p tank_n vss hinco_pair\n.ends\n")
-    assert pnoise_bench.core_blocks(netlist) == {}
+def test_schematic_devices_fall_into_their_blocks(schematic):
+    blocks = pnoise_bench.analog_blocks(netlist.split_analog(schematic))
+    devices = {"n.xdut.xcore.xpair.xm1.nsg13_hv_nmos": 1.0, "n.xdut.xcore.xbank.xu1a.xsw.nsg13_hv_nmos": 1.0,
+               "n.xdut.xcore.xvar.xv2.nsg13_hv_nmos": 1.0, "n.xdut.xhdr.xmh.nsg13_lv_pmos": 1.0,
+               "n.xdut.xkick.xmd.nsg13_hv_nmos": 1.0, "r.xdut.xbuf.xbias_p.rrppd": 1.0, "r.xcoil.r1": 1.0,
+               "r.rtune": 1.0}
+    shares = pnoise_bench.device_shares(devices, 8 ** 0.5, blocks)
+    assert all(shares[name] == pytest.approx(1 / 8) for name in pnoise_bench.SHARES + ("rest",))

@@ -15,11 +15,11 @@ rser a 0 4k
 .ends
 .subckt analog a
 xcore a core
-xcoil a coils
 .ends
 vin in 0 dc 0 ac 1
 rtune in out 1k noisy=0
 xdut out analog
+xcoil out coils
 rload out 0 10k
 .control
 set num_threads=1

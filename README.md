@@ -131,11 +131,11 @@ model against the macro at every code. The tune pin's own source noise is given 
 because it belongs to the loop that drives vtune.
 
 The startup bench takes the start-up loop gain from the extracted tank alone: one AC run of two whole awake tanks
-(codes 0 and 7, tune 0.6 V) in which the extracted core is split into its blocks by their devices' connections and
-the pair sits behind its own ammeters. The loop gain is the pair's negative conductance over the rest of the tank's
-loss, both real parts of admittances where the tank's susceptance rises through zero (design notes, Start-up and the
-header). At code 7 it reads 3.12 at typical, 2.31 at slow_cold and 3.63 at fast_hot in that run, against a limit of
-at least 2.
+(codes 0 and 7, tune 0.6 V) in which the analog part's netlist is split into its blocks by their devices'
+connections and the pair sits behind its own ammeters. The loop gain is the pair's negative conductance over the
+rest of the tank's loss, both real parts of admittances where the tank's susceptance rises through zero (design
+notes, Start-up and the header). At code 7 it reads 3.12 at typical, 2.31 at slow_cold and 3.63 at fast_hot in that
+run, against a limit of at least 2.
 
 Outside CI, on 1ef581d: each block's shortest bench at the four crossings of the specification's ranges
 (`make crossings`, doc/crossings.md), where every row of those benches is met; of these, the tuning bench's rows at
@@ -254,7 +254,7 @@ own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the
 | bufstart | the buffer at release with a bench tank drive |
 | bufloop | one AC run |
 | tank | AC runs of the coils and of two macro copies at codes 0, 4 and 7, and a 10 ns transient of the kicked copy |
-| startup | one AC run of two whole awake tanks (codes 0 and 7, tune 0.6 V), the core split into its blocks, each behind its own ammeters |
+| startup | one AC run of two whole awake tanks (codes 0 and 7, tune 0.6 V), the analog part split into its blocks, each behind its own ammeters |
 | model | the blocks in 93 whole-tank transients of 1.2 ns with the differential voltage forced (a preview of each of 11 conditions, then code 4 at tune 0.6 V, codes 0, 1, 2 and 7 and four more tunes at eight amplitudes each, the supply 50 mV either side at five), an AC run of the coils, one kick pulse, then 12 transients of 12 ns of the macro (every code at tune 0.6 V, codes 0 and 7 at the tune ends) |
 | seqstale | the Icarus testbench of runt and short en pulses |
 | seqbench | the self-checking Icarus testbench around a reference model: random en, rst_n and wait with a fixed seed, rst_n in every state, the exact ready edge for wait 0, 1 and 15 at 10 and 100 MHz |

@@ -106,20 +106,19 @@ The figures of this section are from the schematic with estimated wire loads, be
 extracted core's figures are in the README.
 
 The pair is sized for a small-signal loop gain of 2 at slow_cold and code 7: the pair's negative conductance over
-the rest of the tank's loss, both real parts of differential admittances at the differential resonance, at the
-awake operating point of code 7 and tune 0.6 V. The startup bench measures both on one netlist, the extracted core
-in CI. It splits the core's netlist into its blocks as the model bench does and builds the whole awake tank (coils,
-header, pair, varactors, bank, wiring, buffer with its divider loads, kick) with each block behind its own
-ammeters. A floating AC source sets the differential voltage and leaves the common mode free. The pair's admittance
-is the current of its ammeters, the rest of the tank's is the source's current less the pair's, and both are read
-where the whole tank's susceptance rises through zero. No operating-point sum of device conductances enters. Until
-the startup bench, the tank bench took the pair's admittance from a probe copy of the pair's schematic and the rest
-from the extracted macro, which mixed two circuits (design review E-3). The figures below were made that way on the
-schematic, where both are one circuit. With the 60 um header it read 1.89 at slow_cold and
-code 7, because the bank's hv switches have little overdrive at 1.08 V and -40 C and their on-state loss counts
-fully at code 7. A 46 um pair reached 2.03 but moved the band down by 3.4%, which left only 77 MHz of margin on
-band_high at fast_hot. A header of twice the width lifts the centre tap by about 0.06 V instead, with less band
-cost (1.3%).
+the rest of the tank's loss, both real parts of differential admittances at the differential resonance, at the awake
+operating point of code 7 and tune 0.6 V. The startup bench measures both on one netlist, the analog part's. It
+splits that netlist into its blocks as the model bench does (Splitting the analog part) and builds the whole awake
+tank (coils, pair, varactors, bank, wiring, buffer with its divider loads, kick, header) with each block behind its
+own ammeters. A floating AC source sets the differential voltage and leaves the common mode free. The pair's
+admittance is the current of its ammeters, the rest of the tank's is the source's current less the pair's, and both
+are read where the whole tank's susceptance rises through zero. No operating-point sum of device conductances
+enters. Until the startup bench, the tank bench took the pair's admittance from a probe copy of the pair's schematic
+and the rest from the extracted macro, which mixed two circuits (design review E-3). The figures below were made
+that way on the schematic, where both are one circuit. With the 60 um header it read 1.89 at slow_cold and code 7,
+because the bank's hv switches have little overdrive at 1.08 V and -40 C and their on-state loss counts fully at
+code 7. A 46 um pair reached 2.03 but moved the band down by 3.4%, which left only 77 MHz of margin on band_high at
+fast_hot. A header of twice the width lifts the centre tap by about 0.06 V instead, with less band cost (1.3%).
 
 | Loop gain (tank bench) | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -551,30 +550,62 @@ release. A larger largest step for that power-down (20 ps against 5 ps) cut the 
 from 10.2 to 3.5 s, about 4% of the run, which two slow_cold runs side by side did not show (163 against 161 s).
 It moved the buffer's largest lv gate voltage at slow_cold by 8 mV and was not kept.
 
+## Splitting the analog part
+
+The startup, model and pnoise benches and the ledger need the analog part in blocks. `measure/netlist.py` splits
+`hinco_analog`, Magic's flat extraction of the drawn part or the schematic, into subcircuits `hinco_analog_pair`,
+`_varactors`, `_bank`, `_wiring`, `_header`, `_buffer` and `_kick`. Each has all of hinco_analog's ports, and their
+currents add up to the whole. A schematic is first expanded over the project's own subcircuits, with inner nets
+named as Magic names them in a flat extraction (`xcore_xbank_gate0`), so that one set of rules serves both. Where
+a bench's cells file holds two subcircuits of one name, the first is used, as ngspice does.
+
+Every element other than a capacitor is joined with the others through the nets inside hinco_analog. Each such
+component, and each capacitor, is placed as follows:
+
+| Element | Block |
+|---|---|
+| A component on code0, code1 or code2 | bank |
+| A component on kick | kick |
+| A component on buf_pd, buf_en, out_p or out_n | buffer |
+| A component on core_pd or ct | header |
+| An hv nmos on pins alone, gated from one tank net, its channel between the other and vss | pair |
+| An hv nmos on pins alone with both channel ends on vtune, or a cmim between vtune and vss | varactors |
+| An hv nmos on pins alone on a tank net with its gate on vss (the kick's matching off device) | kick |
+| Any other element on pins alone, such as the core's dummies | bank |
+| A component on no pin (a floating net) | the block its capacitors reach, or the wiring |
+| A capacitor | the block of the inner nets it touches, or the wiring if it joins pins only |
+
+Since every net that joins two blocks is a port of hinco_analog, each inner net lies within one block. The split
+refuses a component that reaches the pins of two blocks, one with inner nets that reaches only the tank, supply or
+tune pins, a capacitor between inner nets of two blocks (which no split keeps without changing the circuit), any
+line it cannot read, and a netlist that leaves the pair, varactors, bank, header, buffer or kick empty. A schematic
+has no wiring. `tests/test_netlist.py` holds the groups of the extraction to its capacitance on tank_p, tank_n and
+ct in an AC run of the kit.
+
 ## Behavioural model
 
-The model (`model/hinco.py`) treats the tank as the coils' differential inductance against a ledger of
-large-signal block admittances Y = G + jwC, each at the fundamental with the tank's differential voltage a sine of
-peak amplitude A. The frequency is f = 1 / (2 pi sqrt(L_dm(f) C)), with C the sum of the pair, the varactors at the
-tune voltage, the bank at the code (every unit off, plus the 1, 2 and 4 cells on minus off), the buffer, the kick
-and the wiring. The amplitude is where the pair's negative conductance meets the rest of the loss, the coils'
-included. Pushing is the change of f between the ledgers of vdd 50 mV either side, through the centre tap's and so
-the varactors' and the pair's bias. The wake-up envelope grows as dA/dt = -G(A) A / (2 C(A)) from the kick's seed,
+The model (`model/hinco.py`) treats the tank as the coils' differential inductance against a ledger of large-signal
+block admittances Y = G + jwC, each at the fundamental with the tank's differential voltage a sine of peak amplitude
+A. The frequency is f = 1 / (2 pi sqrt(L_dm(f) C)), with C the sum of the pair, the varactors at the tune voltage,
+the bank at the code (every unit off, plus the 1, 2 and 4 cells on minus off), the buffer, the kick, the header and
+the wiring. The amplitude is where the pair's negative conductance meets the rest of the loss, the coils' included.
+Pushing is the change of f between the ledgers of vdd 50 mV either side, through the centre tap's and so the
+varactors' and the pair's bias. The wake-up envelope grows as dA/dt = -G(A) A / (2 C(A)) from the kick's seed,
 Q_kick / (2 C), starting at the kick's pulse. The centre tap is taken as settled at the kick, and the envelope knows
 nothing of the frequency's own settling, so the model's wake-up is a lower bound of the wake bench's figure.
 
 The model bench (`measure/model_bench.py`) takes the parameters at the corner it runs at. The coils come from an AC
-run with the centre tap grounded. Every other block sits in a whole tank: coils, header, the extracted core split
-into its pair, varactors, bank and wiring, the buffer, the kick and the routing to the coils, each block behind two
-ammeters. A floating source forces the differential voltage, and the coils and header leave the common mode free.
-The block runs are code 4 at tune 0.6 V at eight amplitudes (0.05 to 2.6 times vdd), codes 0, 1, 2 and 7, tunes
-0.2, 0.4, 0.8 and 1.0 V, and vdd 50 mV either side at the five upper amplitudes. Each condition is driven at its own
-frequency, which a preview of every condition at 1.75 vdd and 5 GHz gives. The kick's seed is the charge it pulls
-from a tank held at its centre voltage. The same bench then runs the whole macro at every code at tune 0.6 V and at
-codes 0 and 7 at the tune ends, 12 ns each from the awake operating point as the tuning bench does, and prints the
-largest frequency error of the model over those twelve points (model_agreement, at most 1%). The model's band
-edges and code overlap have rows of their own with the specification's band limits, and its swing error, pushing
-and wake-up are reported.
+run with the centre tap grounded. Every other block sits in a whole tank of the coils and the analog part's netlist
+split into its pair, varactors, bank, wiring, buffer, kick and header (Splitting the analog part), each block behind
+two ammeters, the header's between the supply and the centre tap. A floating source forces the differential voltage,
+and the coils and header leave the common mode free. The block runs are code 4 at tune 0.6 V at eight amplitudes
+(0.05 to 2.6 times vdd), codes 0, 1, 2 and 7, tunes 0.2, 0.4, 0.8 and 1.0 V, and vdd 50 mV either side at the five
+upper amplitudes. Each condition is driven at its own frequency, which a preview of every condition at 1.75 vdd and
+5 GHz gives. The kick's seed is the charge it pulls from a tank held at its centre voltage. The same bench then runs
+the whole macro at every code at tune 0.6 V and at codes 0 and 7 at the tune ends, 12 ns each from the awake
+operating point as the tuning bench does, and prints the largest frequency error of the model over those twelve
+points (model_agreement, at most 1%). The model's band edges and code overlap have rows of their own with the
+specification's band limits, and its swing error, pushing and wake-up are reported.
 
 The drive matters because of the implicit common-mode resonance. The drains carry a common-mode swing at 2 f0
 (0.12 V at typical, code 4, against 2.35 V of differential fundamental), and the pair's charge follows it. Driven by
