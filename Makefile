@@ -44,6 +44,9 @@ build/layout/%.gds: layout/%.py layout/drawing.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
 
+# hinco_analog places the other four blocks' GDS
+build/layout/hinco_analog.gds: $(patsubst %,build/layout/%.gds,hinco_core hinco_header hinco_kick hinco_buffer)
+
 # Magic's extraction of every drawn block, written by signoff from the block's own configuration, and the
 # netlist that the circuit's benches simulate, the same with each transistor's fingers merged
 pex: $(patsubst %,build/pex/%.spice,$(BLOCKS))
@@ -63,7 +66,7 @@ doc/%_layout.png: build/layout/%.gds doc/make_layout_plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
 
 # sign-off configurations; signoff/hinco_circuit.toml is included by the first two and is none itself
-CONFIGS := hinco hinco_crossings hinco_core hinco_buffer hinco_header hinco_kick
+CONFIGS := hinco hinco_crossings hinco_core hinco_buffer hinco_header hinco_kick hinco_analog
 
 # The configurations run at once, so the short ones share the cores with the main one's runs. The main
 # one takes every core, and its planted faults leave most of them idle near its end.
@@ -72,6 +75,7 @@ CORES_hinco_core := 1
 CORES_hinco_buffer := 1
 CORES_hinco_header := 1
 CORES_hinco_kick := 1
+CORES_hinco_analog := 1
 
 .PHONY: $(addprefix signoff-,$(CONFIGS))
 
