@@ -47,6 +47,11 @@ X_VDD = (25.8, 27.0)
 Y_VDD_RUN = (173.3, 174.3)
 X_CORE_VDD = (48.5, 49.7)
 
+# instance names and ports of the schematic
+INSTANCES = {"hinco_core": "xcore", "hinco_kick": "xkick", "hinco_buffer": "xbuf", "hinco_header": "xhdr"}
+PORTS = {"vdd", "vss", "tank_p", "tank_n", "vtune", "code0", "code1", "code2", "fire", "tank", "other", "pd", "en",
+         "out_p", "out_n", "ct"}
+
 # channel tracks under the buffer, bottom to top: each stub ends on its own track, so none crosses another
 TRACKS = {"out_n": 180.55, "buf_en": 181.05, "buf_pd": 181.55, "out_p": 182.05}
 TRACK = 0.24
@@ -74,6 +79,21 @@ def share_standard_cells():
         layout.delete_cell(cell.cell_index())
 
 
+def place(cell, x, y, turn=None):
+    """Places a block and carries its labels of inner nets up under its instance name, because the flat
+    extraction keeps this cell's labels only and the benches probe those nets."""
+    trans = pya.DTrans(pya.DVector(x, y)) * (turn or pya.DTrans())
+    PLAIN.place(cell, x, y, turn)
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != 25:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text_string not in PORTS:
+                text = shape.dtext.transformed(trans)
+                text.string = f"{INSTANCES[cell.name]}/{shape.text_string}"
+                drawing.top.shapes(index).insert(text)
+
+
 def edge_pin(name, y, metal="Metal3"):
     """A wire's end at y brought onto metal4 at the left edge and labelled there."""
     PLAIN.via(metal, "Metal4", X_LEFT + 0.6, y)
@@ -88,10 +108,10 @@ kick = block("hinco_kick")
 buffer = block("hinco_buffer")
 header = block("hinco_header")
 share_standard_cells()
-PLAIN.place(core, X_LEFT, 0.0)
-PLAIN.place(kick, X_KICK, Y_KICK)
-PLAIN.place(buffer, X_BUFFER, Y_BUFFER)
-PLAIN.place(header, X_HEADER, Y_HEADER + HEADER[1], pya.DTrans(pya.DTrans.R270))
+place(core, X_LEFT, 0.0)
+place(kick, X_KICK, Y_KICK)
+place(buffer, X_BUFFER, Y_BUFFER)
+place(header, X_HEADER, Y_HEADER + HEADER[1], pya.DTrans(pya.DTrans.R270))
 
 # tank nets: drawn once and mirrored, so both see the same wiring; the spine line runs up past the kick's
 # pins, jogs out below the kick's cell row and climbs the buffer's capacitor column to the coil pin
@@ -170,10 +190,6 @@ PLAIN.rect("Metal2", x, y - 0.2, sum(X_CORE_VDD) / 2 + 0.35, y + 0.2)
 # vss pin on the ring beside the pair's source bar, which carries the core's current
 PLAIN.rect("Metal1", X_LEFT, Y_SOURCE_BAR[0], X_LEFT + 1.5, Y_SOURCE_BAR[1])
 label("Metal1", "vss", pya.DBox(X_LEFT, Y_SOURCE_BAR[0], X_LEFT + 0.5, Y_SOURCE_BAR[1]))
-
-# the wake bench probes two bank units, which the flat match can't tell from their copies
-for net, y in (("side_p", 138.95), ("side_n", 131.15)):
-    drawing.top.shapes(layout.layer(30, 25)).insert(pya.DText(f"xcore/xbank/xu2a/{net}", 0.0, y))
 
 # code pins stay where the core brings them out
 for code, y in enumerate((66.4, 65.6, 64.8)):
