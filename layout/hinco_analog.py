@@ -35,10 +35,12 @@ Y_RING = 168.9
 Y_SOURCE_BAR = (155.9, 157.9)
 CORE_VDD = (47.3, 70.12)
 
-# tank wiring: the core's spine line, the kick's pins and the buffer's capacitor column
+# tank wiring: the core's spine line, the kick's pins and the buffer's capacitor column; the lines off the
+# spines are TopMetal2's least width, because their fringe to the substrate is most of the tank's load here
 X_SPINE = 8.12
 X_COLUMN = 17.8
 HALF = 1.5
+LINE = 1.0
 Y_JOG = Y_KICK + 5.4
 
 # feeders between the buffer and the header
@@ -116,19 +118,19 @@ place(header, X_HEADER, Y_HEADER + HEADER[1], pya.DTrans(pya.DTrans.R270))
 # tank nets: drawn once and mirrored, so both see the same wiring; the spine line runs up past the kick's
 # pins, jogs out below the kick's cell row and climbs the buffer's capacitor column to the coil pin
 for frame in (PLAIN, MIRROR):
-    frame.rect("TopMetal2", -X_SPINE - HALF, Y_CORE_TOP - 1.0, -X_SPINE + HALF, Y_JOG + HALF)
-    frame.rect("TopMetal2", -X_COLUMN - HALF, Y_JOG - HALF, -X_SPINE + HALF, Y_JOG + HALF)
-    frame.rect("TopMetal2", -X_COLUMN - HALF, Y_JOG - HALF, -X_COLUMN + HALF, Y_STRIP[1])
+    frame.rect("TopMetal2", -X_SPINE - HALF, Y_CORE_TOP - 1.0, -X_SPINE + HALF, Y_JOG + LINE)
+    frame.rect("TopMetal2", -X_COLUMN - LINE, Y_JOG - LINE, -X_SPINE + HALF, Y_JOG + LINE)
+    frame.rect("TopMetal2", -X_COLUMN - LINE, Y_JOG - LINE, -X_COLUMN + LINE, Y_STRIP[1])
     frame.via("Metal2", "TopMetal2", -X_SPINE, Y_JOG, 2, 2)
     frame.rect("Metal2", -X_SPINE, Y_JOG - 0.2, -X_KICK_PIN, Y_JOG + 0.2)
     for y in (Y_BUFFER + 38.6, Y_BUFFER + 40.6):
         frame.via("TopMetal1", "TopMetal2", -X_COLUMN, y)
 
     # ct passes under both coil leads, so the crossing loads each side alike
-    frame.rect("TopMetal1", -X_COLUMN - HALF - 6.0, Y_STRIP[0], 0.0, Y_STRIP[1])
+    frame.rect("TopMetal1", -X_COLUMN - LINE - 6.0, Y_STRIP[0], 0.0, Y_STRIP[1])
 for side, net in ((-1, "tank_p"), (1, "tank_n")):
     x = side * X_COLUMN
-    label("TopMetal2", net, pya.DBox(x - HALF, Y_STRIP[1] - 2.0, x + HALF, Y_STRIP[1]))
+    label("TopMetal2", net, pya.DBox(x - LINE, Y_STRIP[1] - 2.0, x + LINE, Y_STRIP[1]))
 
 # centre tap: the strip reaches into the header's upper plates, all on ct, and comes up on the axis
 PLAIN.rect("TopMetal1", 0.0, Y_STRIP[0], X_HEADER + 14.4, Y_STRIP[1])
