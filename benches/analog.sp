@@ -15,8 +15,8 @@ vbuf_pd buf_pd 0 0
 vbuf_en buf_en 0 {vdd}
 vkick kick 0 0
 
-* ct is held where the coils would hold it, the tank pins' own dc level, so it stays an ac ground as the
-* coils' centre keeps it in differential mode; the header is off, so that source fights nothing
+* ct is held at the tank pins' dc level, as the coils hold it, and is an ac ground as the coils' centre is in
+* differential mode. The header is off, so the source fights nothing.
 vcore_pd core_pd 0 {vdd}
 vct ct 0 {0.9*vdd}
 

@@ -39,8 +39,8 @@ CORE_VDD = (47.3, 70.12)
 # spines are TopMetal2's least width, because their fringe to the substrate is most of the tank's load here
 X_SPINE = 8.12
 X_COLUMN = 17.8
-HALF = 1.5
-LINE = 1.0
+SPINE_HALF = 1.5
+LINE_HALF = 1.0
 Y_JOG = Y_KICK + 5.4
 
 # feeders between the buffer and the header
@@ -49,7 +49,7 @@ X_VDD = (25.8, 27.0)
 Y_VDD_RUN = (173.3, 174.3)
 X_CORE_VDD = (48.5, 49.7)
 
-# instance names and ports of the schematic
+# the schematic's instance names, and the blocks' port labels, which stay in the blocks
 INSTANCES = {"hinco_core": "xcore", "hinco_kick": "xkick", "hinco_buffer": "xbuf", "hinco_header": "xhdr"}
 PORTS = {"vdd", "vss", "tank_p", "tank_n", "vtune", "code0", "code1", "code2", "fire", "tank", "other", "pd", "en",
          "out_p", "out_n", "ct"}
@@ -118,19 +118,19 @@ place(header, X_HEADER, Y_HEADER + HEADER[1], pya.DTrans(pya.DTrans.R270))
 # tank nets: drawn once and mirrored, so both see the same wiring; the spine line runs up past the kick's
 # pins, jogs out below the kick's cell row and climbs the buffer's capacitor column to the coil pin
 for frame in (PLAIN, MIRROR):
-    frame.rect("TopMetal2", -X_SPINE - HALF, Y_CORE_TOP - 1.0, -X_SPINE + HALF, Y_JOG + LINE)
-    frame.rect("TopMetal2", -X_COLUMN - LINE, Y_JOG - LINE, -X_SPINE + HALF, Y_JOG + LINE)
-    frame.rect("TopMetal2", -X_COLUMN - LINE, Y_JOG - LINE, -X_COLUMN + LINE, Y_STRIP[1])
+    frame.rect("TopMetal2", -X_SPINE - SPINE_HALF, Y_CORE_TOP - 1.0, -X_SPINE + SPINE_HALF, Y_JOG + LINE_HALF)
+    frame.rect("TopMetal2", -X_COLUMN - LINE_HALF, Y_JOG - LINE_HALF, -X_SPINE + SPINE_HALF, Y_JOG + LINE_HALF)
+    frame.rect("TopMetal2", -X_COLUMN - LINE_HALF, Y_JOG - LINE_HALF, -X_COLUMN + LINE_HALF, Y_STRIP[1])
     frame.via("Metal2", "TopMetal2", -X_SPINE, Y_JOG, 2, 2)
     frame.rect("Metal2", -X_SPINE, Y_JOG - 0.2, -X_KICK_PIN, Y_JOG + 0.2)
     for y in (Y_BUFFER + 38.6, Y_BUFFER + 40.6):
         frame.via("TopMetal1", "TopMetal2", -X_COLUMN, y)
 
     # ct passes under both coil leads, so the crossing loads each side alike
-    frame.rect("TopMetal1", -X_COLUMN - LINE - 6.0, Y_STRIP[0], 0.0, Y_STRIP[1])
+    frame.rect("TopMetal1", -X_COLUMN - LINE_HALF - 6.0, Y_STRIP[0], 0.0, Y_STRIP[1])
 for side, net in ((-1, "tank_p"), (1, "tank_n")):
     x = side * X_COLUMN
-    label("TopMetal2", net, pya.DBox(x - LINE, Y_STRIP[1] - 2.0, x + LINE, Y_STRIP[1]))
+    label("TopMetal2", net, pya.DBox(x - LINE_HALF, Y_STRIP[1] - 2.0, x + LINE_HALF, Y_STRIP[1]))
 
 # centre tap: the strip reaches into the header's upper plates, all on ct, and comes up on the axis
 PLAIN.rect("TopMetal1", 0.0, Y_STRIP[0], X_HEADER + 14.4, Y_STRIP[1])
