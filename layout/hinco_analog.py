@@ -20,8 +20,8 @@ X_LEFT = -47.7
 # vertical plan, um: core, kick on the core's top, signal channel, buffer, centre-tap strip
 Y_CORE_TOP = 170.9
 Y_KICK = 169.65
-Y_BUFFER = 182.0
-Y_STRIP = (225.5, 228.5)
+Y_BUFFER = 183.5
+Y_STRIP = (Y_BUFFER + 43.5, Y_BUFFER + 46.5)
 HEADER = (64.8, 52.4)
 X_HEADER = 27.63
 Y_HEADER = Y_STRIP[1] - HEADER[1]
@@ -54,8 +54,9 @@ INSTANCES = {"hinco_core": "xcore", "hinco_kick": "xkick", "hinco_buffer": "xbuf
 PORTS = {"vdd", "vss", "tank_p", "tank_n", "vtune", "code0", "code1", "code2", "fire", "tank", "other", "pd", "en",
          "out_p", "out_n", "ct"}
 
-# channel tracks under the buffer, bottom to top: each stub ends on its own track, so none crosses another
-TRACKS = {"out_n": 180.55, "buf_en": 181.05, "buf_pd": 181.55, "out_p": 182.05}
+# channel tracks under the buffer, bottom to top: each stub ends on its own track, so none crosses another,
+# and the outputs keep a micron from the static controls, which at the least spacing added 7 fF to each
+TRACKS = {"out_n": 180.55, "buf_en": 181.8, "buf_pd": 182.3, "out_p": 183.55}
 TRACK = 0.24
 
 
