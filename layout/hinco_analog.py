@@ -20,7 +20,8 @@ X_LEFT = -47.7
 # vertical plan, um: core, kick on the core's top, signal channel, buffer, centre-tap strip
 Y_CORE_TOP = 170.9
 Y_KICK = 169.65
-Y_BUFFER = 183.5
+# the buffer clears the kick's top by 6.8 um, so the extraction couples no kick node to a buffer node
+Y_BUFFER = 188.0
 Y_STRIP = (Y_BUFFER + 43.5, Y_BUFFER + 46.5)
 HEADER = (64.8, 52.4)
 X_HEADER = 27.63
