@@ -32,13 +32,15 @@ xic2 code2 lo vpin 0 sg13g2_inv_1
 vtune tune_src 0 0.6
 rtune tune_src vtune 1k
 
-xdut vdd 0 ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready hinco_top
+xdut vdd 0 ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready
++ tank_p tank_n ct hinco_top
+xcoil tank_p tank_n ct hinco_coils
 xldp out_p div_p vload 0 hinco_tspc_div2
 xldn out_n div_n vload 0 hinco_tspc_div2
 
 .control
 set num_threads=1
-save i(vdd) xdut.core_pd xdut.xana.ct
+save i(vdd) xdut.core_pd ct
 tran 20p 300n
 * 20 reference cycles after the pins and the centre tap have settled
 meas tran i_avg avg i(vdd) from=100n to=300n

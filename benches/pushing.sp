@@ -23,30 +23,31 @@ xic2 code2 lo vpin 0 sg13g2_inv_1
 vtune tune_src 0 0.6
 rtune tune_src vtune 1k
 
-xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n hinco_analog
+xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n tank_p tank_n ct hinco_analog
+xcoil tank_p tank_n ct hinco_coils
 xldp out_p div_p vload 0 hinco_tspc_div2
 xldn out_n div_n vload 0 hinco_tspc_div2
 
 
 .control
 set num_threads=1
-save xdut.tank_p xdut.tank_n xdut.ct
+save tank_p tank_n ct
 tran 2p 15n 8n
-let vd = v(xdut.tank_p) - v(xdut.tank_n)
+let vd = v(tank_p) - v(tank_n)
 meas tran low_first when vd=0 rise=1 td=10n
 meas tran low_last when vd=0 rise=21 td=10n
-meas tran ct_low avg v(xdut.ct) from=10n to=15n
+meas tran ct_low avg v(ct) from=10n to=15n
 let f_low = 20 / (low_last - low_first)
 set f_low = "$&f_low"
 set ct_low = "$&ct_low"
 alterparam dv=0.05
 reset
 tran 2p 15n 8n
-let vd = v(xdut.tank_p) - v(xdut.tank_n)
+let vd = v(tank_p) - v(tank_n)
 meas tran high_first when vd=0 rise=1 td=10n
 meas tran high_last when vd=0 rise=21 td=10n
 let f_high = 20 / (high_last - high_first)
-meas tran ct_high avg v(xdut.ct) from=10n to=15n
+meas tran ct_high avg v(ct) from=10n to=15n
 let kpush = (f_high - $f_low) / 0.1 / 1e6
 let ct_gain = (ct_high - $ct_low) / 0.1
 echo "kpush_mhz_per_v = $&kpush"

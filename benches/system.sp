@@ -28,14 +28,16 @@ xic2 code2 lo vdd 0 sg13g2_inv_1
 vtune tune_src 0 0.6
 rtune tune_src vtune 1k
 
-xdut vdd 0 ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready hinco_top
+xdut vdd 0 ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready
++ tank_p tank_n ct hinco_top
+xcoil tank_p tank_n ct hinco_coils
 xldp out_p div_p vload 0 hinco_tspc_div2
 xldn out_n div_n vload 0 hinco_tspc_div2
 
 .control
 set num_threads=1
-save xdut.xana.tank_p xdut.xana.tank_n out_p div_p ready i(vdd) vdd xdut.core_pd
-+ xdut.xana.ct xdut.xana.xcoil.tap
+save tank_p tank_n out_p div_p ready i(vdd) vdd xdut.core_pd
++ ct xcoil.tap
 * ready comes near 115 ns, so the measurement below ends near 175 ns
 tran 5p 185n
 
@@ -44,7 +46,7 @@ meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_release when v(xdut.core_pd)=0.6 fall=1
 let t_from = t_ready + 20n
 let t_to = t_from + 40n
-let vd = v(xdut.xana.tank_p) - v(xdut.xana.tank_n)
+let vd = v(tank_p) - v(tank_n)
 meas tran v_supply avg v(vdd) from=$&t_from to=$&t_to
 let half = v_supply / 2
 meas tran out_first when v(out_p)=$&half rise=1 td=$&t_from
@@ -57,7 +59,7 @@ meas tran i_active avg i(vdd) from=$&t_from to=$&t_to
 * the core's share is the current in the coils' centre-tap lead, the rest is the buffer and the bank drivers
 * it is read from the lead's drop, because the header's extraction renames its devices and a resistor's saved
 * current holds its operating-point value
-let i_lead = (v(xdut.xana.ct) - v(xdut.xana.xcoil.tap)) / @r.xdut.xana.xcoil.rlead[resistance]
+let i_lead = (v(ct) - v(xcoil.tap)) / @r.xcoil.rlead[resistance]
 meas tran i_core avg i_lead from=$&t_from to=$&t_to
 let f_out = 180 / (out_last - out_first)
 let f_tank = 180 / (tank_last - tank_first)

@@ -27,8 +27,10 @@ vtune tune_src 0 {vt}
 rtune tune_src vtune 1k
 
 * two copies of the macro, one for each mode
-xdm vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune outdm_p outdm_n hinco_analog
-xcm vdd 0 core_pd buf_pd kick_cm buf_en code0 code1 code2 vtune outcm_p outcm_n hinco_analog
+xdm vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune outdm_p outdm_n dm_tank_p dm_tank_n dm_ct hinco_analog
+xcm vdd 0 core_pd buf_pd kick_cm buf_en code0 code1 code2 vtune outcm_p outcm_n cm_tank_p cm_tank_n cm_ct hinco_analog
+xdm_coil dm_tank_p dm_tank_n dm_ct hinco_coils
+xcm_coil cm_tank_p cm_tank_n cm_ct hinco_coils
 xldp outdm_p divdm_p vload 0 hinco_tspc_div2
 xldn outdm_n divdm_n vload 0 hinco_tspc_div2
 xlcp outcm_p divcm_p vload 0 hinco_tspc_div2
@@ -36,11 +38,11 @@ xlcn outcm_n divcm_n vload 0 hinco_tspc_div2
 
 * bench shunt across the dm copy: it cancels the pair's negative conductance
 * so the resonance reads as a plain parallel one, and moves no frequency
-rdamp xdm.tank_p xdm.tank_n 150
-idm1 0 xdm.tank_p ac 0.5
-idm2 xdm.tank_n 0 ac 0.5
-icm1 0 xcm.tank_p ac 0.5
-icm2 0 xcm.tank_n ac 0.5
+rdamp dm_tank_p dm_tank_n 150
+idm1 0 dm_tank_p ac 0.5
+idm2 dm_tank_n 0 ac 0.5
+icm1 0 cm_tank_p ac 0.5
+icm2 0 cm_tank_n ac 0.5
 
 * the coils alone, centre tap grounded, for their own q
 xcoil_dm cdm_p cdm_n 0 hinco_coils
@@ -53,7 +55,7 @@ iqcm 0 ccm ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdm.tank_p xdm.tank_n xcm.tank_p xcm.tank_n xcm.ct xcm.xcoil.tap cdm_p cdm_n ccm
+save dm_tank_p dm_tank_n cm_tank_p cm_tank_n cm_ct xcm_coil.tap cdm_p cdm_n ccm
 
 * coil q at f0 = 5 ghz (dm) and 2 f0 (cm)
 ac lin 3 4.9g 5.1g
@@ -85,8 +87,8 @@ foreach code 0 4 7
   end
   reset
   ac lin 1301 3g 16g
-  let zdm = v(xdm.tank_p) - v(xdm.tank_n)
-  let zcm = (v(xcm.tank_p) + v(xcm.tank_n)) / 2
+  let zdm = v(dm_tank_p) - v(dm_tank_n)
+  let zcm = (v(cm_tank_p) + v(cm_tank_n)) / 2
   wrdata tank_dm_{$code}.txt zdm
   wrdata tank_cm_{$code}.txt zcm
 end
@@ -98,7 +100,7 @@ alterparam c2=1
 reset
 tran 2p 10n 5n
 * core current from the drop across the coils' lead resistor; its saved current holds the operating point's value
-let i_core = (v(xcm.ct) - v(xcm.xcoil.tap)) / @r.xcm.xcoil.rlead[resistance]
-wrdata tank_osc.txt v(xcm.tank_p) v(xcm.tank_n) i_core
+let i_core = (v(cm_ct) - v(xcm_coil.tap)) / @r.xcm_coil.rlead[resistance]
+wrdata tank_osc.txt v(cm_tank_p) v(cm_tank_n) i_core
 .endc
 .end

@@ -25,7 +25,8 @@ xic2 code2 code2n vdd 0 sg13g2_inv_1
 vtune tune_src 0 {vt}
 rtune tune_src vtune 1k
 
-xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n hinco_analog
+xdut vdd 0 core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n tank_p tank_n ct hinco_analog
+xcoil tank_p tank_n ct hinco_coils
 xldp out_p div_p vload 0 hinco_tspc_div2
 xldn out_n div_n vload 0 hinco_tspc_div2
 
@@ -34,7 +35,7 @@ xldn out_n div_n vload 0 hinco_tspc_div2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tank_p xdut.tank_n
+save tank_p tank_n
 foreach c2 0 1
   foreach c1 0 1
     foreach c0 0 1
@@ -47,7 +48,7 @@ foreach c2 0 1
         alterparam vt=$vt
         reset
         tran 2p 12n 7n
-        wrdata tune_{$code}_{$vt}.txt v(xdut.tank_p) v(xdut.tank_n)
+        wrdata tune_{$code}_{$vt}.txt v(tank_p) v(tank_n)
       end
     end
   end
@@ -58,6 +59,6 @@ alterparam c2=1
 alterparam vt=0.6
 reset
 tran 2p 12n 7n
-wrdata tune_4_0.6.txt v(xdut.tank_p) v(xdut.tank_n)
+wrdata tune_4_0.6.txt v(tank_p) v(tank_n)
 .endc
 .end

@@ -34,7 +34,9 @@ xic2 code2 code2n vdd 0 sg13g2_inv_1
 vtune tune_src 0 {vtune}
 rtune tune_src vtune 1k
 
-xdut vdd 0 ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready hinco_top
+xdut vdd 0 ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready
++ tank_p tank_n ct hinco_top
+xcoil tank_p tank_n ct hinco_coils
 xldp out_p div_p vload 0 hinco_tspc_div2
 xldn out_n div_n vload 0 hinco_tspc_div2
 
@@ -43,7 +45,7 @@ xldn out_n div_n vload 0 hinco_tspc_div2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.xana.tank_p xdut.xana.tank_n vdd xdut.xana.ct
+save tank_p tank_n vdd ct
 + xdut.core_pd xdut.xana.xcore.xbank_xu0_side_p xdut.xana.xcore.xbank_gate0 xdut.xana.xcore.xbank_xu0_side_n
 + xdut.xana.xcore.xbank_bias0 xdut.xana.xcore.xbank_xu2a_side_p xdut.xana.xcore.xbank_gate2 xdut.xana.xcore.xbank_xu2a_side_n
 + xdut.xana.xcore.xbank_bias2 vtune xdut.xana.xkick.pulse xdut.xana.xbuf.gate_p
@@ -51,7 +53,7 @@ save xdut.xana.tank_p xdut.xana.tank_n vdd xdut.xana.ct
 + xdut.xana.xbuf.amp_n xdut.xana.xbuf.hold xdut.buf_pd xdut.xana.xbuf.awake
 + xdut.buf_en
 tran 5p 90n 20n
-wrdata wake.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(vdd) v(xdut.xana.ct)
+wrdata wake.txt v(tank_p) v(tank_n) v(vdd) v(ct)
 + v(xdut.core_pd) v(xdut.xana.xcore.xbank_xu0_side_p) v(xdut.xana.xcore.xbank_gate0) v(xdut.xana.xcore.xbank_xu0_side_n)
 + v(xdut.xana.xcore.xbank_bias0) v(xdut.xana.xcore.xbank_xu2a_side_p) v(xdut.xana.xcore.xbank_gate2) v(xdut.xana.xcore.xbank_xu2a_side_n)
 + v(xdut.xana.xcore.xbank_bias2) v(vtune) v(xdut.xana.xkick.pulse) v(xdut.xana.xbuf.gate_p)

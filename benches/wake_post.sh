@@ -7,7 +7,7 @@ bank=$top.xcore.xbank_
 buf=$top.xbuf
 
 # every terminal pair of the tank devices: pair, header, bank units 0 and 2a, varactors, kick, buffer coupling
-tank="$top.tank_p:0 $top.tank_n:0 $top.tank_p:$top.tank_n vdd:$top.ct $top.ct:xdut.core_pd vdd:xdut.core_pd"
+tank="tank_p:0 tank_n:0 tank_p:tank_n vdd:ct ct:xdut.core_pd vdd:xdut.core_pd"
 for unit in xu0:0 xu2a:2; do
     name=${unit%:*}
     bit=${unit#*:}
@@ -15,10 +15,10 @@ for unit in xu0:0 xu2a:2; do
     side_n=${bank}${name}_side_n
     gate=${bank}gate$bit
     tank="$tank $side_p:$gate $side_n:$gate $side_p:$side_n $side_p:0 $side_n:0 $gate:0"
-    tank="$tank $top.tank_p:$side_p $top.tank_n:$side_n $side_p:${bank}bias$bit"
+    tank="$tank tank_p:$side_p tank_n:$side_n $side_p:${bank}bias$bit"
 done
-tank="$tank $top.tank_p:vtune $top.tank_n:vtune vtune:0 $top.tank_n:$top.xkick.pulse $top.xkick.pulse:0"
-tank="$tank $top.tank_p:$buf.gate_p $top.tank_n:$buf.gate_n"
+tank="$tank tank_p:vtune tank_n:vtune vtune:0 tank_n:$top.xkick.pulse $top.xkick.pulse:0"
+tank="$tank tank_p:$buf.gate_p tank_n:$buf.gate_n"
 
 # gate-source voltages of the buffer's lv devices
 lv="$buf.hold:0 $buf.vbuf:$buf.hold vdd:$buf.hold vdd:xdut.buf_pd $buf.awake:0 vdd:$buf.awake xdut.buf_en:0 vdd:xdut.buf_en"
@@ -32,7 +32,7 @@ pairs() {
     done
 }
 
-python3 -m measure.oscillation wake wake.txt --release-signal xdut.core_pd --plus $top.tank_p --minus $top.tank_n $(pairs "$tank")
+python3 -m measure.oscillation wake wake.txt --release-signal xdut.core_pd --plus tank_p --minus tank_n $(pairs "$tank")
 python3 -m measure.oscillation vmax wake.txt --name vgs_lv_max_v $(pairs "$lv")
 
 # on bank units' side nodes against their bias, one period's mean from 1 ns after release

@@ -30,7 +30,7 @@ def wake_plot(wake=WAKE, output=ROOT / "doc/wake_typical.png",
     data = waveforms.read_waveforms(wake)
     time = data[data.scale]
     release = oscillation.falling_edge(time, data["xdut.core_pd"])
-    differential = data["xdut.xana.tank_p"] - data["xdut.xana.tank_n"]
+    differential = data["tank_p"] - data["tank_n"]
     crossings = oscillation.rising_crossings(time, differential, hysteresis=0.1)
     crossings = crossings[crossings > release]
     frequency = 1e-6 / np.diff(crossings)
@@ -49,7 +49,7 @@ def wake_plot(wake=WAKE, output=ROOT / "doc/wake_typical.png",
         swing = oscillation.cycle_swing(time, differential, crossings) / 2
         middle = ((crossings[1:] + crossings[:-1]) / 2 - release) * 1e9
         top.fill_between(middle, -swing, swing, color="0.75", lw=0, label="tank_p - tank_n, envelope")
-    top.plot(after, data["xdut.xana.ct"][window], label="ct")
+    top.plot(after, data["ct"][window], label="ct")
     top.plot(after, data["xdut.xana.xkick.pulse"][window], label="kick pulse")
     top.set_ylabel("V")
     bottom.plot((crossings[1:] - release) * 1e9, frequency, ".-", ms=2)
@@ -76,7 +76,7 @@ def tuning_plot():
         for code in range(8):
             data = waveforms.read_waveforms(TUNING / f"tune_{code}_{tune:.1f}.txt")
             time = data[data.scale]
-            signal = data["xdut.tank_p"] - data["xdut.tank_n"]
+            signal = data["tank_p"] - data["tank_n"]
             frequency, _ = oscillation.settled_figures(time, signal, 4e-9)
             codes.append(code)
             frequencies.append(frequency / 1e9)
