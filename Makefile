@@ -38,11 +38,19 @@ flow:
 BLOCKS := $(basename $(notdir $(wildcard layout/hinco_*.py)))
 layout: $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
+# the kit's PCell library
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
 # The kit's PCell library writes some PCell modules to TMPDIR under fixed names, loads and deletes them, so two
 # KLayout runs at once (planted layout faults build in parallel) can delete each other's. Each run gets its own.
+# KLayout exits 0 without writing when that library fails to load, so the old GDS is removed first and a run
+# that writes none fails.
 build/layout/%.gds: layout/%.py layout/drawing.py
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
+	rm -f $@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) \
+		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; \
+		if [ $$status -ne 0 ]; then rm -f $@; exit $$status; fi; \
+		test -s $@ || { echo "$@: KLayout wrote no layout (PCell library from $(KLAYOUT_PATH))" >&2; exit 1; }
 
 # Magic's extraction of every drawn block, written by signoff from the block's own configuration, and the
 # netlist that the circuit's benches simulate, the same with each transistor's fingers merged
@@ -60,7 +68,7 @@ build/pex/%.spice: build/extracted/%.spice layout/merge_fingers.py
 layout-plot: $(patsubst %,doc/%_layout.png,$(BLOCKS))
 
 doc/%_layout.png: build/layout/%.gds doc/make_layout_plot.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
 
 # sign-off configurations; signoff/hinco_circuit.toml is included by the first two and is none itself
 CONFIGS := hinco hinco_crossings hinco_core hinco_buffer hinco_header hinco_kick

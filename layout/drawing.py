@@ -1,4 +1,6 @@
 import os
+import sys
+
 import pya
 
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
@@ -28,8 +30,10 @@ class Drawing:
 
     def pcell(self, name, **params):
         cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        # KLayout ends a script on SystemExit with a message silently and with status 0, so both are given here
         if cell is None:
-            raise SystemExit(f"no PCell {name}")
+            print(f"no PCell {name} in SG13_dev", file=sys.stderr)
+            raise SystemExit(1)
         return cell
 
     def stdcell(self, name):
