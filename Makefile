@@ -83,8 +83,13 @@ CORES_hinco_kick := 1
 
 .PHONY: $(addprefix signoff-,$(CONFIGS))
 
+# the Python packages that the benches' measurements, the model, the generators and the tests import
+.PHONY: python-packages
+python-packages:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # tests: pytest, then every sign-off configuration whole, then the open items
-test: all
+test: python-packages all
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
 	@echo "open items (signoff/pending):"
@@ -98,19 +103,19 @@ typical: all
 	signoff sim signoff/hinco.toml system --corner typical --samples 0
 
 # k swept around the shipped coupling, outside CI, into the design notes
-mode-sweep:
+mode-sweep: python-packages
 	python3 doc/make_mode_sweep.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.md
-crossings: all
+crossings: python-packages all
 	python3 doc/make_crossings.py --jobs $(JOBS)
 
 # least code overlap over 32 mismatch samples at slow_cold, outside CI, into the design notes
-overlap-mismatch: all
+overlap-mismatch: python-packages all
 	python3 doc/make_overlap_mismatch.py --jobs $(JOBS)
 
 # the model's pushing and wake-up against the transistor benches, and its wake-up across the supply, outside CI
-model-check: all
+model-check: python-packages all
 	python3 doc/make_model_check.py --jobs $(JOBS) --commit "$$(git rev-parse --short HEAD)"
 
 clean:
@@ -118,13 +123,13 @@ clean:
 
 # the datasheet's tables and plots from the build folder of a complete make test (ROOT is that project root)
 .PHONY: datasheet
-datasheet:
+datasheet: python-packages
 	@test -n "$(ROOT)" -a -n "$(RUN)" || { echo 'usage: make datasheet ROOT=CLONE RUN="the CI run of COMMIT"'; exit 1; }
 	python3 doc/make_datasheet_plots.py --root $(ROOT)
 	python3 doc/make_datasheet.py --root $(ROOT) --run "$(RUN)"
 
 # the README's bench-time table from a complete make test in ROOT, with one more run of each bench there for its CPU time
 .PHONY: bench-times
-bench-times:
+bench-times: python-packages
 	@test -n "$(ROOT)" -a -n "$(RUN)" || { echo 'usage: make bench-times ROOT=CLONE RUN="the CI run of COMMIT"'; exit 1; }
 	python3 doc/make_bench_times.py --root $(ROOT) --run "$(RUN)" --jobs $(JOBS)
