@@ -150,11 +150,11 @@ error and power:
 
     make typical
 
-The tests: builds everything from source, runs pytest, then runs `signoff run` whole on each configuration
-(`signoff/hinco.toml`, `signoff/hinco_crossings.toml`, and the drawn blocks' own `signoff/hinco_core.toml`,
-`signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and `signoff/hinco_buffer.toml`, all at once), then prints
-the open items of `signoff/pending`. The first two include `signoff/hinco_circuit.toml`, the circuit's cells, spice
-options and tuning bench, which is no configuration itself:
+The tests: installs the Python packages of `requirements.txt` with pip, builds everything from source, runs
+pytest, then runs `signoff run` whole on each configuration (`signoff/hinco.toml`, `signoff/hinco_crossings.toml`,
+and the drawn blocks' own `signoff/hinco_core.toml`, `signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and
+`signoff/hinco_buffer.toml`, all at once), then prints the open items of `signoff/pending`. The first two include
+`signoff/hinco_circuit.toml`, the circuit's cells, spice options and tuning bench, which is no configuration itself:
 
     make test
 
@@ -196,9 +196,10 @@ CPU time, so nothing else should run meanwhile:
     make bench-times ROOT=CLONE RUN="the clean-clone CI run of COMMIT" JOBS=4
 
 The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, Icarus
-Verilog, Yosys, KLayout, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this
-release.
+Verilog, Yosys, KLayout, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`
+and Python 3.11 with the packages of `requirements.txt`, which `make test` and the generators install first. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the pending list, which is the state of this release.
 
 ## Blocks
 
