@@ -38,11 +38,19 @@ flow:
 BLOCKS := $(basename $(notdir $(wildcard layout/hinco_*.py)))
 layout: $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
+# the kit's PCell library
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
 # The kit's PCell library writes some PCell modules to TMPDIR under fixed names, loads and deletes them, so two
 # KLayout runs at once (planted layout faults build in parallel) can delete each other's. Each run gets its own.
+# KLayout exits 0 without writing when that library fails to load, so the old GDS is removed first and a run
+# that writes none fails.
 build/layout/%.gds: layout/%.py layout/drawing.py
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
+	rm -f $@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) \
+		klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$scratch; \
+		if [ $$status -ne 0 ]; then rm -f $@; exit $$status; fi; \
+		test -s $@ || { echo "$@: KLayout wrote no layout (PCell library from $(KLAYOUT_PATH))" >&2; exit 1; }
 
 # hinco_analog places the other four blocks' GDS
 build/layout/hinco_analog.gds: $(patsubst %,build/layout/%.gds,hinco_core hinco_header hinco_kick hinco_buffer)
@@ -63,7 +71,7 @@ build/pex/%.spice: build/extracted/%.spice layout/merge_fingers.py
 layout-plot: $(patsubst %,doc/%_layout.png,$(BLOCKS))
 
 doc/%_layout.png: build/layout/%.gds doc/make_layout_plot.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
 
 # sign-off configurations; signoff/hinco_circuit.toml is included by the first two and is none itself
 CONFIGS := hinco hinco_crossings hinco_core hinco_buffer hinco_header hinco_kick hinco_analog
@@ -79,8 +87,13 @@ CORES_hinco_analog := 1
 
 .PHONY: $(addprefix signoff-,$(CONFIGS))
 
+# the Python packages that the benches' measurements, the model, the generators and the tests import
+.PHONY: python-packages
+python-packages:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # tests: pytest, then every sign-off configuration whole, then the open items
-test: all
+test: python-packages all
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
 	@echo "open items (signoff/pending):"
@@ -94,19 +107,19 @@ typical: all
 	signoff sim signoff/hinco.toml system --corner typical --samples 0
 
 # k swept around the shipped coupling, outside CI, into the design notes
-mode-sweep:
+mode-sweep: python-packages
 	python3 doc/make_mode_sweep.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.md
-crossings: all
+crossings: python-packages all
 	python3 doc/make_crossings.py --jobs $(JOBS)
 
 # least code overlap over 32 mismatch samples at slow_cold, outside CI, into the design notes
-overlap-mismatch: all
+overlap-mismatch: python-packages all
 	python3 doc/make_overlap_mismatch.py --jobs $(JOBS)
 
 # the model's pushing and wake-up against the transistor benches, and its wake-up across the supply, outside CI
-model-check: all
+model-check: python-packages all
 	python3 doc/make_model_check.py --jobs $(JOBS) --commit "$$(git rev-parse --short HEAD)"
 
 clean:
@@ -114,13 +127,13 @@ clean:
 
 # the datasheet's tables and plots from the build folder of a complete make test (ROOT is that project root)
 .PHONY: datasheet
-datasheet:
+datasheet: python-packages
 	@test -n "$(ROOT)" -a -n "$(RUN)" || { echo 'usage: make datasheet ROOT=CLONE RUN="the CI run of COMMIT"'; exit 1; }
 	python3 doc/make_datasheet_plots.py --root $(ROOT)
 	python3 doc/make_datasheet.py --root $(ROOT) --run "$(RUN)"
 
 # the README's bench-time table from a complete make test in ROOT, with one more run of each bench there for its CPU time
 .PHONY: bench-times
-bench-times:
+bench-times: python-packages
 	@test -n "$(ROOT)" -a -n "$(RUN)" || { echo 'usage: make bench-times ROOT=CLONE RUN="the CI run of COMMIT"'; exit 1; }
 	python3 doc/make_bench_times.py --root $(ROOT) --run "$(RUN)" --jobs $(JOBS)
