@@ -1,6 +1,5 @@
 hinco pdown: whole macro held in power-down, gate-level sequencer at transistor level, reference at 100 mhz
 .include $ROOT/cells/hinco_top.sp
-.include $ROOT/cells/hinco_analog.sp
 .include $ROOT/build/seq/hinco_seq_gates.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 

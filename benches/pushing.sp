@@ -1,5 +1,4 @@
 hinco pushing: code 4, tune 0.6 v, supply 50 mv either side of the corner's
-.include $ROOT/cells/hinco_analog.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 
 .param dv=-0.05

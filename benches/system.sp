@@ -1,6 +1,5 @@
 hinco system: whole macro from power-down to ready at 40 mhz, wait = 2, code 4, tune 0.6 v
 .include $ROOT/cells/hinco_top.sp
-.include $ROOT/cells/hinco_analog.sp
 .include $ROOT/cells/hinco_seq_cosim.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 

@@ -1,5 +1,4 @@
 hinco tank: common-mode resonance against twice the oscillation at code 4, mode ratios at codes 0, 4 and 7, coil q
-.include $ROOT/cells/hinco_analog.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 
 .param c0=0 c1=0 c2=0 vt=0.6

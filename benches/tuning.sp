@@ -1,5 +1,4 @@
 hinco tuning: every code at tune 0.2 and 1.0 v, and code 4 at 0.6 v, each started by the kick from the awake operating point
-.include $ROOT/cells/hinco_analog.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 
 .param c0=0 c1=0 c2=0 vt=0.6

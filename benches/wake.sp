@@ -1,6 +1,5 @@
 hinco wake: release by the sequencer at 100 mhz, wait = 4, run to 62 ns after release
 .include $ROOT/cells/hinco_top.sp
-.include $ROOT/cells/hinco_analog.sp
 .include $ROOT/cells/hinco_seq_cosim.sp
 .include $ROOT/benches/loads/hinco_tspc_div2.sp
 
@@ -46,19 +45,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save tank_p tank_n vdd ct
-+ xdut.core_pd xdut.xana.xcore.xbank_xu0_side_p xdut.xana.xcore.xbank_gate0 xdut.xana.xcore.xbank_xu0_side_n
-+ xdut.xana.xcore.xbank_bias0 xdut.xana.xcore.xbank_xu2a_side_p xdut.xana.xcore.xbank_gate2 xdut.xana.xcore.xbank_xu2a_side_n
-+ xdut.xana.xcore.xbank_bias2 vtune xdut.xana.xkick.pulse xdut.xana.xbuf.gate_p
-+ xdut.xana.xbuf.gate_n xdut.xana.xbuf.vbuf xdut.xana.xbuf.amp_p xdut.xana.xbuf.vdrive
-+ xdut.xana.xbuf.amp_n xdut.xana.xbuf.hold xdut.buf_pd xdut.xana.xbuf.awake
++ xdut.core_pd xdut.xana.xcore_xbank_xu0_side_p xdut.xana.xcore_xbank_gate0 xdut.xana.xcore_xbank_xu0_side_n
++ xdut.xana.xcore_xbank_bias0 xdut.xana.xcore_xbank_xu2a_side_p xdut.xana.xcore_xbank_gate2 xdut.xana.xcore_xbank_xu2a_side_n
++ xdut.xana.xcore_xbank_bias2 vtune xdut.xana.xkick_pulse xdut.xana.xbuf_gate_p
++ xdut.xana.xbuf_gate_n xdut.xana.xbuf_vbuf xdut.xana.xbuf_amp_p xdut.xana.xbuf_vdrive
++ xdut.xana.xbuf_amp_n xdut.xana.xbuf_hold xdut.buf_pd xdut.xana.xbuf_awake
 + xdut.buf_en
 tran 5p 90n 20n
 wrdata wake.txt v(tank_p) v(tank_n) v(vdd) v(ct)
-+ v(xdut.core_pd) v(xdut.xana.xcore.xbank_xu0_side_p) v(xdut.xana.xcore.xbank_gate0) v(xdut.xana.xcore.xbank_xu0_side_n)
-+ v(xdut.xana.xcore.xbank_bias0) v(xdut.xana.xcore.xbank_xu2a_side_p) v(xdut.xana.xcore.xbank_gate2) v(xdut.xana.xcore.xbank_xu2a_side_n)
-+ v(xdut.xana.xcore.xbank_bias2) v(vtune) v(xdut.xana.xkick.pulse) v(xdut.xana.xbuf.gate_p)
-+ v(xdut.xana.xbuf.gate_n) v(xdut.xana.xbuf.vbuf) v(xdut.xana.xbuf.amp_p) v(xdut.xana.xbuf.vdrive)
-+ v(xdut.xana.xbuf.amp_n) v(xdut.xana.xbuf.hold) v(xdut.buf_pd) v(xdut.xana.xbuf.awake)
++ v(xdut.core_pd) v(xdut.xana.xcore_xbank_xu0_side_p) v(xdut.xana.xcore_xbank_gate0) v(xdut.xana.xcore_xbank_xu0_side_n)
++ v(xdut.xana.xcore_xbank_bias0) v(xdut.xana.xcore_xbank_xu2a_side_p) v(xdut.xana.xcore_xbank_gate2) v(xdut.xana.xcore_xbank_xu2a_side_n)
++ v(xdut.xana.xcore_xbank_bias2) v(vtune) v(xdut.xana.xkick_pulse) v(xdut.xana.xbuf_gate_p)
++ v(xdut.xana.xbuf_gate_n) v(xdut.xana.xbuf_vbuf) v(xdut.xana.xbuf_amp_p) v(xdut.xana.xbuf_vdrive)
++ v(xdut.xana.xbuf_amp_n) v(xdut.xana.xbuf_hold) v(xdut.buf_pd) v(xdut.xana.xbuf_awake)
 + v(xdut.buf_en)
 .endc
 .end

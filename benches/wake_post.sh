@@ -2,9 +2,10 @@
 set -e
 top=xdut.xana
 
-# the core is simulated as its flat extraction, where the bank's nets are named xbank_gate0, xbank_xu0_side_p
-bank=$top.xcore.xbank_
-buf=$top.xbuf
+# the analog part is simulated as its flat extraction, where the blocks' nets are named xcore_xbank_gate0,
+# xkick_pulse, xbuf_gate_p
+bank=$top.xcore_xbank_
+buf=$top.xbuf_
 
 # every terminal pair of the tank devices: pair, header, bank units 0 and 2a, varactors, kick, buffer coupling
 tank="tank_p:0 tank_n:0 tank_p:tank_n vdd:ct ct:xdut.core_pd vdd:xdut.core_pd"
@@ -17,13 +18,13 @@ for unit in xu0:0 xu2a:2; do
     tank="$tank $side_p:$gate $side_n:$gate $side_p:$side_n $side_p:0 $side_n:0 $gate:0"
     tank="$tank tank_p:$side_p tank_n:$side_n $side_p:${bank}bias$bit"
 done
-tank="$tank tank_p:vtune tank_n:vtune vtune:0 tank_n:$top.xkick.pulse $top.xkick.pulse:0"
-tank="$tank tank_p:$buf.gate_p tank_n:$buf.gate_n"
+tank="$tank tank_p:vtune tank_n:vtune vtune:0 tank_n:$top.xkick_pulse $top.xkick_pulse:0"
+tank="$tank tank_p:${buf}gate_p tank_n:${buf}gate_n"
 
 # gate-source voltages of the buffer's lv devices
-lv="$buf.hold:0 $buf.vbuf:$buf.hold vdd:$buf.hold vdd:xdut.buf_pd $buf.awake:0 vdd:$buf.awake xdut.buf_en:0 vdd:xdut.buf_en"
+lv="${buf}hold:0 ${buf}vbuf:${buf}hold vdd:${buf}hold vdd:xdut.buf_pd ${buf}awake:0 vdd:${buf}awake xdut.buf_en:0 vdd:xdut.buf_en"
 for side in p n; do
-    lv="$lv $buf.gate_$side:0 $buf.vbuf:$buf.gate_$side $buf.amp_$side:0 $buf.vdrive:$buf.amp_$side"
+    lv="$lv ${buf}gate_$side:0 ${buf}vbuf:${buf}gate_$side ${buf}amp_$side:0 ${buf}vdrive:${buf}amp_$side"
 done
 
 pairs() {
