@@ -17,7 +17,10 @@ specification met was read the same way (a clean-clone CI run of 87aaff1, the se
 equations, the header, kick, buffer and bank netlists, the datasheet, and the saved nodes of the wake run at
 slow_cold, code 7, tune 0.2 V), which gave F-1. The clean-clone CI run of 6de2e3f, the first with the header,
 kick and buffer drawn, was read for its time (its report, the bench times and a profile of one wake run), which
-gave E-5. Each finding is
+gave E-5. The release with every block drawn was read the same way (a clean-clone CI run of 0c8c6d3, the merged
+extracted core, the wake waveform at slow_cold, code 7, tune 0.2 V, and the README made from that run), and the
+plans for the assembled macro and for band margin were worked by a reader who had no part in them, which gave G-1
+to G-11. Each finding is
 kept here with the fix and the test or run that covers it in this release. A run is named by its bench and corner in the configuration
 ``signoff/hinco.toml``.
 
@@ -380,3 +383,91 @@ kept here with the fix and the test or run that covers it in this release. A run
        crossings band_low 4786.6 MHz and band_high 5217.7 MHz, code_overlap 37.88 MHz; startup_loop_gain
        3.12 / 2.31 / 3.63; wake worst 2.19 / 3.15 / 1.80 ns (typical / slow_cold / fast_hot); model_agreement
        0.438 / 0.626 / 0.331%
+
+   * - G-1
+     - serious
+     - The band's edges at the passive crossings held 13.4 MHz (band_low 4786.6 MHz, ss, 1.08 V, -40 C, bcs) and
+       17.7 MHz (band_high 5217.7 MHz, ff, 1.32 V, 85 C, wcs), 0.28 and 0.34%, so an error of 0.6% in the coils'
+       inductance loses the band.
+     - Open: band edges 100 MHz beyond the specification at every corner and crossing, as project rows, on the
+       drawn macro; the work after the macro's top cell.
+     - Open (``signoff/pending``, band_margin). With the drawn analog part the crossings read 4781.2 and
+       5218.4 MHz (@CROSSINGS@).
+   * - G-2
+     - serious
+     - The model, startup and pnoise benches and the ledger generator built the tank from the leaf blocks plus the
+       ``cparasitic`` lines of ``cells/hinco_analog.sp``; deleting those estimates broke ``model_agreement`` and
+       ``startup_loop_gain`` or silently simulated no wiring.
+     - ``hinco_analog`` is drawn and its extraction is the one netlist of those benches: ``measure/netlist.py``
+       splits it into the pair, varactors, bank, wiring, header, buffer and kick (design notes, Splitting the
+       analog part). The schematic holds no wire estimate.
+     - ``tests/test_netlist.py``: every element of ``build/pex/hinco_analog.spice`` in exactly one block, and the
+       blocks together equal to the whole extraction between tank_p, tank_n and ct in an AC run of the kit.
+       @CI_G2@
+   * - G-3
+     - serious
+     - Two drawn cells, LEF, symbol, bench rework for the coils moving out, CI trimming and two complete CI runs do
+       not fit one piece of work.
+     - Two steps: the wiring (``hinco_analog``) in this release, the top cell with the sequencer and its views
+       (``hinco_top``, LEF, symbol) next.
+     - ``signoff/hinco_analog.toml``; the top cell is open (``signoff/pending``, hinco_top_layout).
+   * - G-4
+     - serious
+     - 100 MHz of margin needs the span band_high (ff crossing) over band_low (ss crossing) to grow from 1.090 to
+       1.128; estimated from the ledger, the start-up loop gain at slow_cold, code 7 falls from 2.31 to about 1.9 to
+       2.0.
+     - Open: swept outside CI before any redraw, with the span as the target and the loop gain and the overlap at
+       the ff crossing as the trade.
+     - Open (``signoff/pending``, band_margin).
+   * - G-5
+     - serious
+     - The rows derived from today's tank, ``core_fixed_capacitance`` (at most 166 fF) and ``header_drop`` (at most
+       79 mV), would fail a retuned tank while the band is met.
+     - Open: derived again for the new tank by the rule in their ``about`` text, with the run named. The new row
+       ``analog_fixed_capacitance`` keeps the same rule.
+     - Open (``signoff/pending``, band_margin).
+   * - G-6
+     - serious
+     - A margin row that misses, kept as a ``[[spec]]`` row with a pending entry, leaves its configuration SIGNOFF
+       OPEN.
+     - Open: on that fallback, ``out_of_reach`` with three attempts' records and a pending row for exactly those
+       items.
+     - Open (``signoff/pending``, band_margin).
+   * - G-7
+     - minor
+     - When the kit's PCell library failed to load, KLayout printed the traceback and exited 0 without writing,
+       so a stale GDS stood in and a layout fault could be judged on the unfaulted drawing.
+     - Each layout build removes its target first, fails on KLayout's exit code and fails when no GDS is written
+       (Makefile); a missing PCell in ``layout/drawing.py`` exits 1. With KLAYOUT_PATH on an empty folder KLayout
+       registered only its Basic library, printed nothing and exited 0.
+     - ``tests/test_layout_build.py``: a build with no PCell library and a script that writes nothing, each over a
+       stale GDS, must fail and leave no GDS.
+   * - G-8
+     - minor
+     - CI took 3449 s in the review's clean clone against 2601 to 2670 s in the release's own runs, so the
+       60-minute bound held by 4%.
+     - @G8_FIX@
+     - @CI_G8@
+   * - G-9
+     - minor
+     - ``cells/hinco_top.sp`` becomes an LVS reference and its ``cparasitic`` estimates would fail LVS; an estimate
+       equal to the top's extraction double-counts what ``hinco_analog`` holds.
+     - Open: bench-side estimates of the top's wiring less ``hinco_analog``'s part, with the top cell.
+     - Open (``signoff/pending``, hinco_top_layout).
+   * - G-10
+     - minor
+     - The routed sequencer's GDS is written in the flow's work folder, ``make all`` builds the layouts without
+       running the flow, and a wildcard built ``hinco_analog`` before ``hinco_core``.
+     - In this release ``build/layout/hinco_analog.gds`` names the four GDS files it places (Makefile). The flow
+       before the layouts and fault rebuilds without it come with the top cell.
+     - ``make all`` from a clean clone in CI; the rest open (``signoff/pending``, hinco_top_layout).
+   * - G-11
+     - minor
+     - The drawn tank wiring can exceed the 6 fF estimate, where band_high at the ff crossing had 17.7 MHz (about
+       1.4 fF differential), and an imbalance of the tank nets moves no band row.
+     - The tank nets are drawn as mirror images (6.82 and 6.62 fF of wiring on tank_p and tank_n, design notes,
+       Drawn analog part). The band's edges at both crossings came out 18.8 and 18.4 MHz inside, so L_dm and k
+       stay. ``hinco_analog``'s row is its fixed capacitance at code 0, at most 182.3 fF, derived from band_high at
+       the ff crossing.
+     - ``signoff/hinco_analog.toml``, row ``analog_fixed_capacitance`` at four corners, the crossing included;
+       ``signoff/hinco_crossings.toml``. @CI_G11@

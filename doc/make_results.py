@@ -17,8 +17,9 @@ from generated import ROOT, write_section
 README = ROOT / "README.md"
 CONFIGS = {"hinco": ("signoff/hinco.limits.toml", "signoff/hinco.toml"), "hinco_core": ("signoff/hinco_core.toml",),
            "hinco_header": ("signoff/hinco_header.toml",), "hinco_kick": ("signoff/hinco_kick.toml",),
-           "hinco_buffer": ("signoff/hinco_buffer.toml",), "hinco_crossings": ("signoff/hinco_crossings.toml",)}
-BLOCK_CONFIGS = ("hinco_core", "hinco_header", "hinco_kick", "hinco_buffer")
+           "hinco_buffer": ("signoff/hinco_buffer.toml",), "hinco_analog": ("signoff/hinco_analog.toml",),
+           "hinco_crossings": ("signoff/hinco_crossings.toml",)}
+BLOCK_CONFIGS = ("hinco_analog", "hinco_core", "hinco_header", "hinco_kick", "hinco_buffer")
 CORNERS, CROSSINGS = (tuple(corner["name"] for corner in tomllib.loads((ROOT / path).read_text())["corner"])
                        for path in ("signoff/hinco.limits.toml", "signoff/hinco_crossings.toml"))
 
@@ -195,7 +196,7 @@ def results(root, run):
             "with the worst value of each row at each corner (over its code and tune points and its mismatch "
             "samples, named beside it). The last column names the drawn blocks that the bench's runs held, as "
             "Magic's extraction of their layouts (with each transistor's fingers merged into one device where it "
-            "says so) unless it says schematic, from the cells files that signoff wrote for them. The coils are a lumped model and the wiring between the blocks the schematic's estimate.\n\n"
+            "says so) unless it says schematic, from the cells files that signoff wrote for them. The analog part (hinco_analog) is the drawn assembly of the core, header, kick and buffer with the wiring between them. The coils are a lumped model, and the sequencer's wires to the analog part are the schematic's estimate.\n\n"
             + table(root, ("hinco",) + BLOCK_CONFIGS, CORNERS)
             + "\n\nThe tuning rows at the two crossings of transistors against passives (signoff/hinco_crossings.toml):"
             "\n\n" + table(root, ("hinco_crossings",), CROSSINGS))

@@ -27,7 +27,7 @@ import numpy as np
 
 from measure import netlist, waveforms
 from measure.oscillation import MID_POINT, TUNE_ENDS, settled_figures, tuning_figures
-from measure.spice import BenchError, command_main, control, number, setting, simulate, spiceinit
+from measure.spice import BenchError, command_main, control, number, setting, simulate, simulate_all, spiceinit
 from model import hinco
 
 # the preview's drive, and its amplitude over vdd
@@ -49,6 +49,10 @@ SETTLE = 12e-9
 # Every Newton step of a circuit waits for its slowest instance, and ngspice's cost grows faster than the
 # circuit, so one instance a deck runs a group in about 60% of the time that one deck of them all takes.
 CHUNK = 1
+# The block runs and the macro runs are independent decks, run a few at a time: a planted fault reruns this
+# bench alone at three corners, with most cores idle.
+JOBS = 4
+MACRO_DECKS = 4
 WINDOW = 4e-9
 
 
@@ -162,13 +166,17 @@ def coil_deck(includes):
     return "\n".join(lines)
 
 
-def kick_deck(includes, centre):
+def kick_deck(includes, centre, split):
+    """The analog part's kick block firing into its tank node held at the centre voltage, the other side held too."""
+    nodes = {port: "lo" for port in split.ports}
+    nodes.update({"vdd": "vdd", "vss": "0", "kick": "fire", "tank_n": "tank", "tank_p": "other", "ct": "other",
+                  "buf_en": "vdd"})
     lines = ["hinco model: the kick's pulse into a tank held at its centre voltage", *includes, "",
-             "vsupply vdd 0 {vdd}",
+             "vsupply vdd 0 {vdd}", "vlow lo 0 0",
              f"vtank tank 0 {centre:.6f}", f"vother other 0 {centre:.6f}",
              "vfire_n fire_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)",
              "xfire fire fire_n vdd 0 sg13g2_inv_1",
-             "xkick fire tank other vdd 0 hinco_kick"]
+             f"xkick {' '.join(nodes[port] for port in split.ports)} {split.name}_kick"]
     lines += control(["tran 1p 4n 0 1p", "wrdata kick.txt v(fire) i(vtank)"])
     return "\n".join(lines)
 
@@ -284,24 +292,28 @@ def supplies(vdd):
     return {"vdd": vdd, "vdd_low": vdd - SUPPLY_STEP, "vdd_high": vdd + SUPPLY_STEP, "hi": vdd}
 
 
-def _tanks(folder, includes, vdd, split, name, points):
+def _tanks(includes, vdd, split, name, points):
+    """The decks of one group of tank instances: [(deck name, deck, products)]."""
     # one stop time for the whole group, so that its decks hold the same periods as one deck would
     stop = PERIODS / min(point[-1] for point in points)
+    runs = []
     for deck, chunk in decks(name, points):
         instances = [(key, tank_instance(key, code, tune, supply, split,
                                          f"dc 0 sin(0 {amplitude:.6f} {number(frequency)})", f"{amplitude:.4f} V peak"))
                      for key, code, tune, amplitude, supply, frequency in chunk]
         title = f"blocks in a tank with its differential voltage forced, {name}"
-        simulate(folder, deck, tank_deck(title, includes, instances, supplies(vdd), stop, f"{deck}.txt"), [f"{deck}.txt"])
+        runs.append((deck, tank_deck(title, includes, instances, supplies(vdd), stop, f"{deck}.txt"), [f"{deck}.txt"]))
+    return runs
 
 
 def simulate_blocks(folder, includes, vdd, split):
     simulate(folder, "coil", coil_deck(includes), ["coil.txt"])
-    _tanks(folder, includes, vdd, split, "preview", preview(vdd))
+    simulate_all(folder, _tanks(includes, vdd, split, "preview", preview(vdd)), JOBS)
     drives = drive_frequencies(folder, vdd, coil_from(folder / "coil.txt"))
+    runs = [("kick", kick_deck(includes, vdd - 0.1, split), ["kick.txt"])]
     for name, points in conditions(vdd, drives).items():
-        _tanks(folder, includes, vdd, split, name, points)
-    simulate(folder, "kick", kick_deck(includes, vdd - 0.1), ["kick.txt"])
+        runs += _tanks(includes, vdd, split, name, points)
+    simulate_all(folder, runs, JOBS)
 
 
 def _curve(rows, block, with_current=False):
@@ -374,8 +386,12 @@ def records(ledger):
 
 
 def transistor_runs(folder, includes):
-    simulate(folder, "oscillator", oscillator_deck(includes, CODE_POINTS),
-             [f"osc_{code}_{tune:g}.txt" for code, tune in CODE_POINTS])
+    runs = []
+    for index in range(MACRO_DECKS):
+        points = CODE_POINTS[index::MACRO_DECKS]
+        runs.append((f"oscillator_{index}", oscillator_deck(includes, points),
+                     [f"osc_{code}_{tune:g}.txt" for code, tune in points]))
+    simulate_all(folder, runs, JOBS)
     measured = {}
     for code, tune in CODE_POINTS:
         data = waveforms.read_waveforms(folder / f"osc_{code}_{tune:g}.txt", required=("v(tank_p)", "v(tank_n)"))

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -95,6 +96,19 @@ def simulate(folder, name, deck, products):
     missing = [product for product in products if not (folder / product).exists()]
     if missing:
         raise BenchError(f"ngspice {name} wrote no {', '.join(missing)} (see {log})")
+
+
+def simulate_all(folder, runs, jobs):
+    """Run (name, deck, products) decks in the folder, up to jobs at a time; the first failure in list order raises.
+
+    Each ngspice run keeps one thread, and every run is waited for before anything raises.
+    """
+    if jobs < 1:
+        raise ValueError("jobs must be at least 1")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        pending = [pool.submit(simulate, folder, name, deck, products) for name, deck, products in runs]
+    for future in pending:
+        future.result()
 
 
 def command_main(run, name, errors=()):

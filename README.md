@@ -14,34 +14,48 @@ finding with the test that covers it. `model/` holds the behavioural model (freq
 wake-up from a ledger of large-signal block admittances), and `measure/` the benches' measurement code.
 
 ```
- vdd --[hinco_header]-- ct --+--------------+             ref_clk rst_n en wait0..3
-          ^ core_pd          | hinco_coils  |                       |
-          |             L1 --+  k = 0.312   +-- L2            +-------------+  core_pd buf_pd
-          |            tank_p -------------- tank_n           |  hinco_seq  |  kick buf_en ready
-          |     +-------+------ hinco_core ----+-------+      +-------------+
-          |     | pair (hv nmos, cross-coupled)        |
-          |     | bank (3 bit, cmim + hv switches)     <-- code0..2
-          |     | varactor pair (hv nmos)              <-- vtune (local decoupling)
-          |     +--------------------------------------+
-          |     hinco_kick on tank_n                   <-- kick
-          |     hinco_buffer: cmim divider, self-biased lv inverter, gated stage --> out_p, out_n
+ vdd --[xhdr]-- ct -------- coils (outside the macro, lumped model) --------     ref_clk rst_n en wait0..3
+         ^ core_pd           L1 --+   k = 0.312   +-- L2                                 |
+         |              tank_p ---+---------------+--- tank_n                    +---------------+
+         |     +-------------+---- xcore ----+-----------+                       |   hinco_seq   |
+         |     | pair (hv nmos, cross-coupled)           |                       +---------------+
+         |     | bank (3 bit, cmim + hv switches)        <-- code0..2            core_pd buf_pd kick
+         |     | varactor pair (hv nmos)                 <-- vtune               buf_en ready
+         |     +-----------------------------------------+
+         |     xkick on tank_n                           <-- kick
+         |     xbuf: cmim divider, self-biased lv inverter, gated stage --> out_p, out_n
+         +---- hinco_analog: header, core, kick and buffer drawn and wired as one cell
 ```
+
+## Getting started
+
+The tools are those of these machines: `signoff`, the project's sign-off command, ngspice 45, Icarus Verilog,
+Yosys, KLayout, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit in `$PDK_ROOT`, with
+Python 3.11. The Python packages that the project imports are listed in `requirements.txt`, and the commands below
+install them first.
+
+The whole macro at typical, from power-down through the sequencer to ready, printing its frequency, divider error
+and power (about six minutes):
+
+    make typical
+
+The tests: builds everything from source (the sequencer's gates, every drawn block's GDS and its extraction),
+runs pytest, then runs `signoff run` whole on each configuration at once, then prints the open items of
+`signoff/pending`:
+
+    make test
+
+The configurations are `signoff/hinco.toml` (every row of the specification and the project's own rows, on the
+whole circuit), `signoff/hinco_crossings.toml` (the tuning rows at the two crossings of transistors against
+passives), and the drawn cells' own `signoff/hinco_analog.toml`, `signoff/hinco_core.toml`,
+`signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and `signoff/hinco_buffer.toml`. The first two include
+`signoff/hinco_circuit.toml`, the circuit's cells, spice options and tuning bench, which is no configuration
+itself. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` would mean that
+everything that failed is on the pending list.
 
 ## Results
 
-Every figure of the two tables comes from the clean-clone CI run of c34cd56 (`.ci/run` with an empty HOME, nothing
-else running on the 8 cores), whose `signoff run` of each configuration ran whole. c34cd56 is the last commit that
-changed what sign-off reads (cells, benches, measurement code, the model, the layouts, the flow and the
-configurations); the commits after it change documents and document generators only. The core, the header, the
-kick and the buffer are simulated in every bench that holds them as Magic's capacitance extraction of their drawn
-layouts, with the fingers of each transistor merged into one device (design notes, Merged fingers); their own
-configurations simulate Magic's netlist as it is. The coils are a lumped model and the sequencer is RTL or gates, so signoff still words its verdicts "on the
-schematic". Corners: typical (tt,
-1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives); the
-second table's corners are the two crossings of transistors against passives, slow_cold_fast_passives (ss, 1.08 V,
--40 C, bcs passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, wcs passives). The phase noise is an estimate:
-differential and common-mode ISFs from 16 charge injections each weight the noise of each tank current from
-`.noise` at 16 bias points along the cycle, with the centre tap free in small signal (design notes, Phase noise).
+@RESULTS_INTRO@
 
 <!-- results begin -->
 These tables are generated by doc/make_results.py from the clean-clone CI run of c34cd56 (SIGNOFF PASS for signoff/hinco.toml, SIGNOFF PASS for signoff/hinco_core.toml, SIGNOFF PASS for signoff/hinco_header.toml, SIGNOFF PASS for signoff/hinco_kick.toml, SIGNOFF PASS for signoff/hinco_buffer.toml, SIGNOFF PASS for signoff/hinco_crossings.toml): each configuration's spec/values.csv, with the worst value of each row at each corner (over its code and tune points and its mismatch samples, named beside it). The last column names the drawn blocks that the bench's runs held, as Magic's extraction of their layouts (with each transistor's fingers merged into one device where it says so) unless it says schematic, from the cells files that signoff wrote for them. The coils are a lumped model and the wiring between the blocks the schematic's estimate.
@@ -110,32 +124,12 @@ The tuning rows at the two crossings of transistors against passives (signoff/hi
 | swing | at least 1.2 Vpp | 3.68 | 4.90 | tuning | core, header, kick, buffer extracted, fingers merged |
 <!-- results end -->
 
-In that run `signoff run` ended SIGNOFF PASS for all six configurations: every row of `signoff/hinco.toml` was met
-and its three planted faults were caught, every row of `signoff/hinco_crossings.toml` was met, and the drawn
-blocks' own configurations passed whole (DRC, LVS, extraction, each block's row, and the planted layout faults of
-the core and the header). The items of `signoff/pending` are the project's own and no check of that run. The CI run
-took 2601 s (43 minutes), of which the spec checks of `signoff/hinco.toml` took 1947 s (31 of 31 items) and its
-planted faults 628 s. That is under the 60 minutes that this release was to stay under, and over the 30-minute aim.
-An earlier clean-clone run of 0e44c1d, whose finger merge lacked only the check for a single subcircuit, gave the
-same values in every configuration's spec/values.csv in 3094 s (spec checks 2351 s, planted faults 712 s), so the
-machine's own speed moves the CI time by some 15%. The previous release's CI run (6de2e3f) took 6245 s, because Magic names every finger of the drawn blocks as its own
-device and the benches simulated 270 transistors of them. They now simulate 105, with the fingers of each merged
-into one device, which halves the tuning, model and pnoise runs and shortens the wake runs by about a third on the
-same machine (design notes, Merged fingers). The bench times below come from the same run and `make bench-times` in
-its clone, 6 runs at a time: runs times CPU, summed, 14,611 s, against 16,074 s in the clone of 0e44c1d and
-28,207 s for 6de2e3f.
+@RESULTS_AFTER@
 
 The datasheet (`doc/datasheet.md`) holds further figures of the same run from its run logs: the active power's
 split, the phase-noise estimate's parts, pushing and the centre tap's share in it, the wake-up to ready, and the
 model against the macro at every code. The tune pin's own source noise is given there apart from the estimate,
 because it belongs to the loop that drives vtune.
-
-The startup bench takes the start-up loop gain from the extracted tank alone: one AC run of two whole awake tanks
-(codes 0 and 7, tune 0.6 V) in which the analog part's netlist is split into its blocks by their devices'
-connections and the pair sits behind its own ammeters. The loop gain is the pair's negative conductance over the
-rest of the tank's loss, both real parts of admittances where the tank's susceptance rises through zero (design
-notes, Start-up and the header). At code 7 it reads 3.12 at typical, 2.31 at slow_cold and 3.63 at fast_hot in that
-run, against a limit of at least 2.
 
 Outside CI, on 1ef581d: each block's shortest bench at the four crossings of the specification's ranges
 (`make crossings`, doc/crossings.md), where every row of those benches is met; of these, the tuning bench's rows at
@@ -143,86 +137,33 @@ the two crossings of transistors against passives are now CI rows (second table)
 of 32 mismatch samples at slow_cold (`make overlap-mismatch`), least 77.7 MHz against 78.7 MHz without mismatch
 (design notes, Code overlap under mismatch).
 
-## Commands
-
-The whole macro at typical, from power-down through the sequencer to ready, printing its frequency, divider
-error and power:
-
-    make typical
-
-The tests: installs the Python packages of `requirements.txt` with pip, builds everything from source, runs
-pytest, then runs `signoff run` whole on each configuration (`signoff/hinco.toml`, `signoff/hinco_crossings.toml`,
-and the drawn blocks' own `signoff/hinco_core.toml`, `signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and
-`signoff/hinco_buffer.toml`, all at once), then prints the open items of `signoff/pending`. The first two include
-`signoff/hinco_circuit.toml`, the circuit's cells, spice options and tuning bench, which is no configuration itself:
-
-    make test
-
-Every drawn block's GDS from the kit's PCells and standard cells (`build/layout/hinco_core.gds`,
-`hinco_header.gds`, `hinco_kick.gds`, `hinco_buffer.gds`, one script a block in `layout/`), and their pictures in
-`doc/`:
-
-    make layout
-    make layout-plot
-
-Magic's extraction of every drawn block (`signoff extract` with the block's own configuration, into
-`build/extracted`) and the netlists that the circuit's benches simulate, the same with each transistor's fingers
-merged into one device by `layout/merge_fingers.py` (`build/pex`); `make test` builds them first:
-
-    make pex
-
-Outside CI, the coupling sweep of the design notes (tank and pnoise benches at five values of k), each block's
-shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), the code overlap of 32
-mismatch samples at slow_cold (design notes), and the model's pushing and wake-up against the pushing and wake
-benches with its wake-up across the supply (design notes, Behavioural model, and the datasheet):
-
-    make mode-sweep
-    make crossings
-    make overlap-mismatch
-    make model-check
-
-The sequencer through the stock OpenROAD flow alone, into `build/flow`:
-
-    make flow
-
-The datasheet's tables and plots, and the results and bench-time tables of this file, from the build folder of a
-complete `make test` (CLONE is that project root). The bench times also run every bench once more in CLONE for its
-CPU time, so nothing else should run meanwhile:
-
-    make datasheet ROOT=CLONE RUN="the clean-clone CI run of COMMIT"
-
-    python3 doc/make_results.py --root CLONE --run "the clean-clone CI run of COMMIT"
-
-    make bench-times ROOT=CLONE RUN="the clean-clone CI run of COMMIT" JOBS=4
-
-The project needs `signoff`, the sign-off command installed on these machines, as well as ngspice 45, Icarus
-Verilog, Yosys, KLayout, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`
-and Python 3.11 with the packages of `requirements.txt`, which `make test` and the generators install first. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list, which is the state of this release.
-
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
+| Analog part, drawn (@ANALOG_SIZE@) | `cells/hinco_analog.sp`; layout `layout/hinco_analog.py` | vdd vss core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n tank_p tank_n ct |
 | Core, drawn (95.4 x 170.9 um, 16,304 um2) | `cells/hinco_core.sp` with `hinco_pair.sp`, `hinco_bank.sp`, `hinco_varactor.sp`; layout `layout/hinco_core.py` | tank_p tank_n vtune code0 code1 code2 vdd vss |
-| Coils (lumped model) | `cells/hinco_coils.sp` | tank_p tank_n ct |
 | Core header, drawn (52.4 x 64.8 um, 3,396 um2) | `cells/hinco_header.sp`; layout `layout/hinco_header.py` | vdd vss ct pd |
 | Kick, drawn (31.2 x 11.6 um, 361 um2) | `cells/hinco_kick.sp`; layout `layout/hinco_kick.py` | fire tank other vdd vss |
 | Buffer, drawn (47.3 x 41.8 um, 1,976 um2) | `cells/hinco_buffer.sp`; layout `layout/hinco_buffer.py` | tank_p tank_n pd en out_p out_n vdd vss |
-| Analog part | `cells/hinco_analog.sp` | vdd vss core_pd buf_pd kick buf_en code0 code1 code2 vtune out_p out_n |
+| Coils (lumped model, outside the macro) | `cells/hinco_coils.sp` | tank_p tank_n ct |
 | Sequencer | `rtl/hinco_seq.sv`, with `cells/hinco_seq_cosim.sp` (d_cosim view) and a gate netlist built by `make seq` | ref_clk rst_n en wait_cycles[3:0], core_pd buf_pd kick buf_en ready |
-| Macro | `cells/hinco_top.sp` | vdd vss ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready |
+| Macro | `cells/hinco_top.sp` | vdd vss ref_clk rst_n en wait0 wait1 wait2 wait3 code0 code1 code2 vtune out_p out_n ready tank_p tank_n ct |
 
-The kick has a port for the other tank side, where a matching off device keeps the two sides' capacitance equal.
-The header has a vss port for its centre-tap decoupling. Each drawn block passes its own configuration of kind
-analog (DRC, LVS, capacitance extraction and one row on the block alone), and every bench that holds it simulates
-its extraction with the fingers of each transistor merged into one device. The four blocks are not yet assembled into one macro layout: the wiring between them, and to the
-coils and the sequencer, is still the schematic's estimate (`cells/hinco_analog.sp`, `cells/hinco_top.sp`).
+The analog part places the drawn core, header, kick and buffer and draws every wire between them: the two tank
+nets as mirror images about the core's axis, the centre tap on a short wide strip from the header to its pin, and
+the control and code lines on a channel between the kick and the buffer. Its pins are on metal at its edge, the
+coil's three terminals (tank_p, tank_n, ct) on TopMetal2 at the top, where coils that land from outside meet them.
+Every bench of the circuit simulates Magic's extraction of the analog part with the fingers of each transistor
+merged into one device (design notes, Drawn analog part and Merged fingers), and the buffer's own benches its
+extraction alone. The kick has a port for the other tank side, where a matching off device keeps the two sides'
+capacitance equal. The header has a vss port for its centre-tap decoupling. Each drawn cell passes its own
+configuration of kind analog (DRC, LVS, capacitance extraction and one row on the cell alone). The macro's top
+cell is not yet drawn: the sequencer's wires to the analog part are the schematic's estimate (`cells/hinco_top.sp`).
 
-| Core | Header | Kick | Buffer |
-|---|---|---|---|
-| ![core](doc/hinco_core_layout.png) | ![header](doc/hinco_header_layout.png) | ![kick](doc/hinco_kick_layout.png) | ![buffer](doc/hinco_buffer_layout.png) |
+| Analog part | Core | Header | Kick | Buffer |
+|---|---|---|---|---|
+| ![analog part](doc/hinco_analog_layout.png) | ![core](doc/hinco_core_layout.png) | ![header](doc/hinco_header_layout.png) | ![kick](doc/hinco_kick_layout.png) | ![buffer](doc/hinco_buffer_layout.png) |
 
 The pictures are drawn by `make layout-plot` (doc/make_layout_plot.py) from the GDS of this release.
 
@@ -301,3 +242,45 @@ release, which still leaves the final 20 ns window after the 40 ns limit.
 
 The `ledger` bench (capacitance of every tank block) has no row and is run by the ledger generator of the design
 notes.
+
+## Other commands
+
+Every drawn cell's GDS from the kit's PCells and standard cells (`build/layout/hinco_analog.gds` and its four
+blocks, one script a cell in `layout/`), and their pictures in `doc/`:
+
+    make layout
+    make layout-plot
+
+Magic's extraction of every drawn cell (`signoff extract` with the cell's own configuration, into
+`build/extracted`) and the netlists that the circuit's benches simulate, the same with each transistor's fingers
+merged into one device by `layout/merge_fingers.py` (`build/pex`); `make test` builds them first:
+
+    make pex
+
+Outside CI, the coupling sweep of the design notes (tank and pnoise benches at five values of k), each block's
+shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), the code overlap of 32
+mismatch samples at slow_cold (design notes), and the model's pushing and wake-up against the pushing and wake
+benches with its wake-up across the supply (design notes, Behavioural model, and the datasheet):
+
+    make mode-sweep
+    make crossings
+    make overlap-mismatch
+    make model-check
+
+The sequencer through the stock OpenROAD flow alone, into `build/flow`:
+
+    make flow
+
+The datasheet's tables and plots, and the results and bench-time tables of this file, from the build folder of a
+complete `make test` (CLONE is that project root). The bench times also run every bench once more in CLONE for its
+CPU time, so nothing else should run meanwhile:
+
+    make datasheet ROOT=CLONE RUN="the clean-clone CI run of COMMIT"
+
+    python3 doc/make_results.py --root CLONE --run "the clean-clone CI run of COMMIT"
+
+    make bench-times ROOT=CLONE RUN="the clean-clone CI run of COMMIT" JOBS=4
+
+## CI time
+
+@CI_TIME@
