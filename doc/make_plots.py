@@ -50,7 +50,7 @@ def wake_plot(wake=WAKE, output=ROOT / "doc/wake_typical.png",
         middle = ((crossings[1:] + crossings[:-1]) / 2 - release) * 1e9
         top.fill_between(middle, -swing, swing, color="0.75", lw=0, label="tank_p - tank_n, envelope")
     top.plot(after, data["ct"][window], label="ct")
-    top.plot(after, data["xdut.xana.xkick.pulse"][window], label="kick pulse")
+    top.plot(after, data["xdut.xana.xkick_pulse"][window], label="kick pulse")
     top.set_ylabel("V")
     bottom.plot((crossings[1:] - release) * 1e9, frequency, ".-", ms=2)
     settled = np.mean(frequency[-50:])

@@ -399,9 +399,9 @@ block's GDS. Each block has a configuration of kind analog (`signoff/hinco_heade
 `signoff/hinco_buffer.toml`) with the kit's DRC deck, an LVS match of Magic's extraction against its schematic, a
 capacitance extraction, and one row on the block alone whose limit comes from a binding row. The circuit of
 `signoff/hinco.toml` and `signoff/hinco_crossings.toml` gives all four drawn blocks their layouts, so every bench
-that holds one simulates its extraction, with the fingers of each transistor merged (Merged fingers). The wiring
-between the blocks (`cells/hinco_analog.sp`, `cells/hinco_top.sp`) keeps the schematic's estimates until the
-macro is assembled.
+that holds one simulates its extraction, with the fingers of each transistor merged (Merged fingers). Since the
+analog part was drawn, the circuit simulates the four blocks inside its extraction (Drawn analog part), and only
+the buffer's own benches hold the buffer alone.
 
 | Block | Size (um) | Area (um2) | Row on the block alone | Limit and where it comes from |
 |---|---|---|---|---|
@@ -549,6 +549,80 @@ since they also simulate the sequencer's output buffers, the pin drivers and abo
 release. A larger largest step for that power-down (20 ps against 5 ps) cut the first 27 ns of a wake run at typical
 from 10.2 to 3.5 s, about 4% of the run, which two slow_cold runs side by side did not show (163 against 161 s).
 It moved the buffer's largest lv gate voltage at slow_cold by 8 mV and was not kept.
+
+### Bench time
+
+In the clean-clone CI run of c34cd56 the spec checks of `signoff/hinco.toml` kept every core busy for 1947 s, and
+its planted faults then took 628 s with most cores idle, mostly for the coil fault, which reruns the model bench at
+three corners. The model bench's decks are independent (93 block runs of 1.2 ns, one kick pulse and the macro runs),
+so it runs them four at a time, one ngspice thread each, and the macro's twelve points as four decks of three. At
+typical that took the bench from about 400 s to 105 s of wall time for the same 386 s of CPU, with the figures of
+the serial run to within the run's own spread (model_agreement 0.442%).
+
+Tried and not kept, one run each at typical while other runs shared the machine:
+
+| Change | CPU | Figures | Why not kept |
+|---|---|---|---|
+| A second, short model bench of the block runs alone, for the coil fault | 232 of the model's 392 s | the model's own figures, unchanged | it saves about 100 s of the fault phase and adds about as much to the spec checks |
+| Block runs with a 5 ps largest step against 2 ps | 1.6 against 2.9 s a deck | the pair's capacitance 0.5% higher, the wiring's 0.5% | about 0.25% in frequency, a quarter of model_agreement's limit |
+| Wake runs with a 10 ps largest step against 5 ps | 218 against 183 s | every figure within 0.004 of its value | the error control already keeps the mean step near 1.8 ps |
+| Tuning with a 5 ps largest step against 2 ps | 290 against 286 s | the frequencies 0.3% (15 MHz) lower | more than the band's margin at the crossings can spare |
+
+The tuning runs also show the method's own error. With a 1 ps largest step they read 4 to 6 MHz (about 0.1%)
+higher than with 2 ps (band_low 4582.6 against 4578.7 MHz, band_high 5462.5 against 5456.9 MHz, at 525 against
+286 s of CPU), so the 2 ps runs sit a little low, and their figure is not yet converged.
+
+## Drawn analog part
+
+`layout/hinco_analog.py` places the drawn core, kick, buffer and header as instances and draws every wire between
+them. The outline is 140.1 x 236.7 um (33,162 um2). The core sits at the bottom with its axis as the cell's, the
+kick on the core's top edge, then a channel for the control lines, the buffer on the axis, and the centre-tap strip
+along the top edge. The header is turned a quarter turn and stands right of the buffer with its decoupling plates
+facing the strip. The coils are outside the cell, a lumped model that every bench puts on the three pins tank_p,
+tank_n and ct, which are TopMetal2 pads on the top edge, the tank pins symmetric about the axis and ct on it. The
+other pins are on Metal4 at the left edge (code0 to code2, vtune, core_pd, kick, buf_pd, buf_en, out_p, out_n),
+with vss on Metal1 at the left edge and vdd on Metal3 at the right.
+
+The two tank nets are drawn once and mirrored about the axis, so both carry the same wiring. Each continues the
+core's TopMetal2 spine past the kick's pins, jogs out and climbs the buffer's coupling-capacitor column to its pad.
+The lines off the spines are 2 um wide, TopMetal2's least, because their fringe to the substrate is most of the
+load they add (3 um lines gave 6.9 fF a side). The centre tap is a 3 um TopMetal1 strip from the header's plates to
+a 6 um pad, crossing under both tank lines alike. vtune leaves the varactors' decoupling below the core, far from
+the tank. The buffer stands 6.8 um clear of the kick's top, so that no kick node couples to a buffer node in the
+extraction; at 2.25 um four capacitors of 2 to 5 aF joined them, which the split of the analog part into blocks
+cannot keep (Splitting the analog part).
+
+Magic's extraction of hinco_analog less the four blocks' own extractions gives the wiring that the drawing adds:
+
+| Net | Added by the wiring (fF) | Whole net in the extraction (fF) |
+|---|---|---|
+| tank_p | 6.82 | 42.97 |
+| tank_n | 6.62 | 42.99 |
+| ct | 8.61 | 47.17 |
+| out_p | 3.46 | 5.64 |
+| out_n | 5.41 | 7.55 |
+
+That is near the schematic's former estimate of 6 fF from each tank net to vss, so the band did not move. The
+tuning bench at the two crossings (`signoff sim signoff/hinco_crossings.toml tuning --samples 0`, on the
+work tree that became 4e21573) read band_low 4781.2 MHz at slow_cold_fast_passives and band_high 5218.4 MHz at fast_hot_slow_passives,
+18.8 and 18.4 MHz inside the limits against 13.4 and 17.7 MHz with the estimates (CI of c34cd56), and the tank
+bench at typical read the mode ratio 0.999 (code 0 1.77, code 7 2.00). L_dm stays 4.53 nH and k 0.312. The
+outputs' wiring runs along the channel to the left edge, and the system bench at typical still divides with no
+error (4882.3 MHz).
+
+`signoff/hinco_analog.toml` holds the drawn part to the kit's DRC deck, an LVS match against
+`cells/hinco_analog.sp` with the blocks' schematics, and one row on the part alone, `analog_fixed_capacitance`:
+the capacitance across the coil pins at code 0, tune 1.0 V and 5 GHz (`benches/analog.sp`, the tank pins at
+0.9 vdd with a differential drive, ct held at the same level with the header off). Its limit follows the rule of
+the core's own row. At fast_hot_slow_passives the part reads 180.8 fF, and a copy of the tuning deck there at code
+0, tune 1.0 V with 1 and 2 fF more across the coil pins read 5206.2 and 5194.2 MHz against 5218.4 MHz, so above
+180.8 + 1.52 = 182.3 fF the band's upper edge at that crossing falls below 5200 MHz. The configuration runs that
+crossing as a fourth corner. The planted fault `tests/faults/analog_tank_swapped.patch` labels the coil pins the
+other way round, which LVS refuses, since the kick's device then sits on the wrong side.
+
+The extraction is of capacitance only. From the kit's sheet resistances, the centre-tap strip is about 0.23 Ohm
+against the coils' 0.14 Ohm centre-tap lead (`rct`), so it would lower Q_cm somewhat, and each tank line about
+0.4 Ohm against the 5.9 Ohm series resistance of each coil half. Neither is simulated.
 
 ## Splitting the analog part
 
@@ -726,3 +800,5 @@ Centre tap at 1.251 V.
 | LVS of the buffer refused its wire estimates | The `cparasitic` loads of the schematic are ideal elements with nothing drawn to match | Removed from the schematic once the block was drawn, since the extraction holds the wiring |
 | Start-up loop gain 2.77 against 3.12 at typical, code 7, once the extracted fingers were merged | The fingers were first written as one device with ng, whose gate resistance in the kit grows with ng (184 against 34 uS of gate conductance at 5 GHz on the pair) | The fingers become m of one device, which simulates as the fingers |
 | A clean-clone CI of 9416aa0 failed the core's planted bank-code fault (no LVS item went from pass to fail) | The core's and the header's fault builds ran `make -B layout` at once, and the kit's PCell library loads some modules from fixed file names in TMPDIR and deletes them, so one KLayout run lost a module and its core build printed the error without failing; 14 of 48 KLayout runs, 6 at a time, failed this way | Each layout build runs KLayout with its own TMPDIR (Makefile), 0 of 48 failed the same way |
+| Analog part's split refused its extraction: a capacitor joined the buffer's amp_p and the kick's armed node | The buffer stood 2.25 um above the kick's top, and Magic coupled four kick nodes to buffer nodes (2 to 5 aF), which no split into blocks keeps | The buffer 6.8 um clear of the kick, no such capacitor |
+| The buffer's start-up and loop benches and the model's kick deck stopped at 'unknown subckt' once the analog part was listed | The circuit listed the analog part alone, whose flat extraction holds no hinco_buffer or hinco_kick | The buffer is listed again for its own benches, and the model fires the kick block of the split analog part |
