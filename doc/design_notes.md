@@ -568,7 +568,7 @@ Tried and not kept, one run each at typical while other runs shared the machine:
 | Wake runs with a 10 ps largest step against 5 ps | 218 against 183 s | every figure within 0.004 of its value | the error control already keeps the mean step near 1.8 ps |
 | Tuning with a 5 ps largest step against 2 ps | 290 against 286 s | the frequencies 0.3% (15 MHz) lower | more than the band's margin at the crossings can spare |
 
-The tuning runs also show the method's own error. With a 1 ps largest step they read 4 to 6 MHz (about 0.1%)
+The tuning runs also show the method's own error. On the analog part's schematic, with a 1 ps largest step they read 4 to 6 MHz (about 0.1%)
 higher than with 2 ps (band_low 4582.6 against 4578.7 MHz, band_high 5462.5 against 5456.9 MHz, at 525 against
 286 s of CPU), so the 2 ps runs sit a little low, and their figure is not yet converged.
 
