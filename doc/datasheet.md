@@ -7,28 +7,33 @@ selects the band and an inversion-mode MOS varactor pair tunes within it. A PMOS
 an NMOS kick starts the oscillation on release, and a self-biased inverter buffer on each tank side drives a divider
 input. A sequencer clocked by the reference runs the wake-up.
 
-The core (the pair, the bank with its drivers, the varactors and the tune pin's decoupling), the core header, the
-kick and the buffer are drawn, each as a block of its own that passes DRC and LVS. Every figure below comes from
-benches that hold each drawn block as Magic's capacitance extraction of its layout, with the fingers of each
-transistor merged into one device, unless it is marked otherwise.
-The coils are a lumped model, the sequencer is RTL with a synthesised gate netlist, and the wiring between the
-blocks is still the schematic's estimate, because the blocks are not yet assembled into one layout.
+The analog part is drawn as one cell, `hinco_analog`, that passes DRC and LVS: the core (the pair, the bank with
+its drivers, the varactors and the tune pin's decoupling), the core header, the kick and the buffer, each drawn as a
+block of its own, and every wire between them. Every figure below comes from benches that hold the analog part as
+Magic's capacitance extraction of its layout, with the fingers of each transistor merged into one device, unless
+it is marked otherwise. The coils are a lumped model that lands on the tank_p, tank_n and ct pins from outside, and
+the sequencer is RTL with a synthesised gate netlist. The macro's top cell is not drawn yet, so the sequencer's
+wires to the analog part are still the schematic's estimate.
 
-| Drawn block | Size (um) | Area (um2) |
+| Drawn cell | Size (um) | Area (um2) |
 |---|---|---|
+| Analog part | 140.1 x 236.7 | 33,162 |
 | Core | 95.4 x 170.9 | 16,304 |
 | Core header | 52.4 x 64.8 | 3,396 |
 | Kick | 31.2 x 11.6 | 361 |
 | Buffer | 47.3 x 41.8 | 1,976 |
 
-The sizes are the blocks' bounding boxes (design notes, Drawn core, and Drawn header, kick and buffer).
+The sizes are the cells' bounding boxes (design notes, Drawn core, Drawn header, kick and buffer, and Drawn analog
+part).
 
 ```
-                +---------------------------------------------------------------+
- vdd ---------->| hinco_header (lv pmos) --- ct --- hinco_coils (L1, L2, k)     |
- vss ---------->|                      tank_p ------------------ tank_n         |
- code0..2 ----->|  hinco_core (drawn): pair, 3-bit bank, varactor pair         |
- vtune -------->|                      (tune pin decoupled inside)              |
+                                coils (outside the macro): L1, L2, k
+                                  |            |            |
+                +-------------- tank_p ------- ct ------- tank_n ---------------+
+ vdd ---------->| hinco_analog (drawn)                                          |
+ vss ---------->|  hinco_header (lv pmos) on ct                                 |
+ code0..2 ----->|  hinco_core: pair, 3-bit bank, varactor pair                 |
+ vtune -------->|               (tune pin decoupled inside)                     |
                 |  hinco_kick on tank_n                                         |
                 |  hinco_buffer: cmim divider, self-biased inverter, gated     |---> out_p
                 |                stage, one a side                              |---> out_n
@@ -54,6 +59,8 @@ The sizes are the blocks' bounding boxes (design notes, Drawn core, and Drawn he
 | out_p | output | CMOS, 0 to vdd | Buffered tank_p at the oscillation frequency, for one divider input. It is held low until buf_en rises. |
 | out_n | output | CMOS, 0 to vdd | Buffered tank_n. It must carry the same load as out_p, so that the tank sees equal loads. |
 | ready | output | CMOS, 0 to vdd | Asserted with the buffer's enable once the programmed wait has passed after release |
+| tank_p, tank_n | coil | analog, up to about 2.6 V peak | The two ends of the coils, on TopMetal2 pads at the analog part's top edge, symmetric about its axis |
+| ct | coil | analog, near vdd | The coils' centre tap, fed from vdd through the core header, on a TopMetal2 pad between tank_p and tank_n |
 
 ## Operating conditions
 
