@@ -126,7 +126,7 @@ def cell(row, entries):
 
 
 # benches whose figures are not a plain simulation of the circuit
-OWN_NETLISTS = {"model": "model, from block runs of the extracted blocks", "seqstale": "RTL", "seqbench": "RTL",
+OWN_NETLISTS = {"model": "model, from block runs of the extracted analog part", "seqstale": "RTL", "seqbench": "RTL",
                 "seqreset": "synthesised gates", "seqflow": "routed gates"}
 
 
@@ -170,6 +170,8 @@ def table(root, configs, corners):
     for config in configs:
         folder = root / "build/signoff" / config
         found = values(folder, corners)
+        own_corners = {corner["name"] for path in CONFIGS[config]
+                       for corner in tomllib.loads((ROOT / path).read_text()).get("corner", [])}
         for row in rows(CONFIGS[config]):
             bench = row["figure"].split(".")[0]
             entries = found.get(row["name"], [])
@@ -178,7 +180,9 @@ def table(root, configs, corners):
                 continue
             for corner, _, point, value in entries:
                 if corner is None:
-                    elsewhere.append(f"{row['name']} ({limit(row)}) is {number(value)}{unit(row)}, {point[0]}.")
+                    # a corner of the block's own beyond the table's columns, or a place such as a bounding box
+                    where = f"at {point[0]}" if point[0] in own_corners else point[0]
+                    elsewhere.append(f"{row['name']} ({limit(row)}) is {number(value)}{unit(row)}, {where}.")
             cells = [cell(row, [entry for entry in entries if entry[0] == corner]) for corner in corners]
             if not any(cells):
                 continue
