@@ -392,7 +392,7 @@ kept here with the fix and the test or run that covers it in this release. A run
      - Open: band edges 100 MHz beyond the specification at every corner and crossing, as project rows, on the
        drawn macro; the work after the macro's top cell.
      - Open (``signoff/pending``, band_margin). With the drawn analog part the crossings read 4781.2 and
-       5218.4 MHz (@CROSSINGS@).
+       5218.4 MHz (clean-clone CI run of 4608fd5).
    * - G-2
      - serious
      - The model, startup and pnoise benches and the ledger generator built the tank from the leaf blocks plus the
@@ -403,7 +403,8 @@ kept here with the fix and the test or run that covers it in this release. A run
        analog part). The schematic holds no wire estimate.
      - ``tests/test_netlist.py``: every element of ``build/pex/hinco_analog.spice`` in exactly one block, and the
        blocks together equal to the whole extraction between tank_p, tank_n and ct in an AC run of the kit.
-       @CI_G2@
+       Clean-clone CI run of 4608fd5: startup_loop_gain 3.11 / 2.31 / 3.62 (typical / slow_cold /
+       fast_hot), model_agreement 0.442 / 0.626 / 0.33%, phase noise worst -114.0 / -114.1 / -114.4 dBc/Hz.
    * - G-3
      - serious
      - Two drawn cells, LEF, symbol, bench rework for the coils moving out, CI trimming and two complete CI runs do
@@ -446,8 +447,12 @@ kept here with the fix and the test or run that covers it in this release. A run
      - minor
      - CI took 3449 s in the review's clean clone against 2601 to 2670 s in the release's own runs, so the
        60-minute bound held by 4%.
-     - @G8_FIX@
-     - @CI_G8@
+     - The model bench, which the coil fault reruns at three corners with most cores idle, runs its
+       independent block and macro decks four at a time, one ngspice thread each (design notes, Bench time). Larger
+       time steps and a short model bench for the fault were tried and not kept. No row, corner or sample changed,
+       and the wake runs still end 62 ns after release.
+     - Clean-clone CI run of 4608fd5 with ``hinco_analog``'s configuration: 2063 s (34 minutes), spec
+       checks of ``signoff/hinco.toml`` 1850 s and its planted faults 177 s (628 s on c34cd56); 84c6a19 took 2454 s.
    * - G-9
      - minor
      - ``cells/hinco_top.sp`` becomes an LVS reference and its ``cparasitic`` estimates would fail LVS; an estimate
@@ -470,4 +475,6 @@ kept here with the fix and the test or run that covers it in this release. A run
        stay. ``hinco_analog``'s row is its fixed capacitance at code 0, at most 182.3 fF, derived from band_high at
        the ff crossing.
      - ``signoff/hinco_analog.toml``, row ``analog_fixed_capacitance`` at four corners, the crossing included;
-       ``signoff/hinco_crossings.toml``. @CI_G11@
+       ``signoff/hinco_crossings.toml``. Clean-clone CI run of 4608fd5: analog_fixed_capacitance 173.5 / 171.9 / 173.9 fF and 180.8 fF
+       at fast_hot_slow_passives; crossings band_low 4781.2 MHz, band_high 5218.4 MHz, code_overlap 37.90 MHz;
+       tank_mode_ratio 0.999.

@@ -426,6 +426,7 @@ every drawn block extracted):
 | 4.53 nH, every drawn block extracted, k 0.299 | 4787.6 | 5214.4 | 38.2 |
 | 4.53 nH, every drawn block extracted, k 0.312, tapered kick driver (CI of 6de2e3f) | 4786.2 | 5217.1 | 37.9 |
 | the same, fingers merged (CI of c34cd56) | 4786.6 | 5217.7 | 37.9 |
+| the same, the analog part drawn and extracted whole (CI of 4608fd5) | 4781.2 | 5218.4 | 37.9 |
 
 The crossing edges now hold 13 and 18 MHz of margin, the least of any binding figure. More span would need a
 larger bank step against the fixed capacitance, which costs overlap. The core's own 166 fF row was derived at
@@ -557,7 +558,8 @@ its planted faults then took 628 s with most cores idle, mostly for the coil fau
 three corners. The model bench's decks are independent (93 block runs of 1.2 ns, one kick pulse and the macro runs),
 so it runs them four at a time, one ngspice thread each, and the macro's twelve points as four decks of three. At
 typical that took the bench from about 400 s to 105 s of wall time for the same 386 s of CPU, with the figures of
-the serial run to within the run's own spread (model_agreement 0.442%).
+the serial run to within the run's own spread (model_agreement 0.442%). In the clean-clone CI run of 4608fd5 the planted
+faults took 177 s and the whole run 2063 s, against 628 and 2601 s for c34cd56.
 
 Tried and not kept, one run each at typical while other runs shared the machine:
 
