@@ -318,6 +318,6 @@ this release, the clean-clone run of c34cd56 took 2601 s, of which the planted f
 fault's three reruns of the model bench on one core each. The model bench now runs its independent decks four at a
 time (design notes, Bench time). The wake runs still end 62 ns after release, which leaves the final 20 ns window
 after the 40 ns limit, and no row, corner or sample changed. The bench-time table above, made with `make bench-times` in the
-clone of 4608fd5, sums to 16,693 s of runs times CPU, against 14,611 s in the clone of c34cd56: the wake runs take
-about 15% more CPU on the drawn analog part's extraction, whose wiring adds capacitors to every net between the
-blocks, and the machine's speed moves such sums too.
+clone of 4608fd5, sums to 16,693 s of runs times CPU, against 14,611 s in the clone of c34cd56: a wake run took
+184 against 159 s of CPU. The drawn analog part's extraction adds the wiring's capacitors between the blocks, and
+the machine's own speed moves such sums by some 15%; the two causes were not separated.
