@@ -73,12 +73,13 @@ layout-plot: $(patsubst %,doc/%_layout.png,$(BLOCKS))
 doc/%_layout.png: build/layout/%.gds doc/make_layout_plot.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r doc/make_layout_plot.py -rd gds=$< -rd out=$@
 
-# sign-off configurations; signoff/hinco_circuit.toml is included by the first two and is none itself
-CONFIGS := hinco hinco_crossings hinco_core hinco_buffer hinco_header hinco_kick hinco_analog
+# sign-off configurations; signoff/hinco_circuit.toml is included by the first three and is none itself
+CONFIGS := hinco hinco_crossings hinco_divider hinco_core hinco_buffer hinco_header hinco_kick hinco_analog
 
 # The configurations run at once, so the short ones share the cores with the main one's runs. The main
 # one takes every core, and its planted faults leave most of them idle near its end.
 CORES_hinco_crossings := 2
+CORES_hinco_divider := 2
 CORES_hinco_core := 1
 CORES_hinco_buffer := 1
 CORES_hinco_header := 1

@@ -12,7 +12,7 @@ xhold_na hold en hold_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xhold_nb hold_mid awake vss vss sg13_lv_nmos w=0.6u l=0.13u
 xhold_pa hold en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xhold_pb hold awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xenable vdrive hold vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ shared by both sides and fed from vdd, so en leaves the first-stage rail alone
+xenable vdrive hold vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ shared by both sides and fed from vdd, so en leaves the first-stage rail alone; its drop sets the outputs' high level at slow_cold
 xpark vdrive hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ gated rail at vss while the outputs are held
 
 * side p
@@ -24,7 +24,7 @@ xamp_np amp_p gate_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xamp_pp amp_p gate_p vbuf vbuf sg13_lv_pmos w=12u l=0.13u ng=6 $ wide because the half-sine leaves it under 0.9 V of drive at slow_cold
 xbias_p amp_p gate_p vss rppd w=0.5u l=23.5u b=3 $ about 50 kOhm, bias pole well below 4.6 GHz
 xdrive_np out_p amp_p vss vss sg13_lv_nmos w=2.5u l=0.13u
-xdrive_pp out_p amp_p vdrive vdd sg13_lv_pmos w=5u l=0.13u ng=2 $ fanout near 2 from the first stage for 30 ps edges at slow_cold
+xdrive_pp out_p amp_p vdrive vdd sg13_lv_pmos w=7.5u l=0.13u ng=3 $ three times the nmos, so the outputs' duty stays near 0.5 with slow pmos at -40 C
 xlow_p out_p hold vss vss sg13_lv_nmos w=0.4u l=0.13u $ small, it only holds the output against leakage
 
 * side n
@@ -34,7 +34,7 @@ xamp_nn amp_n gate_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xamp_pn amp_n gate_n vbuf vbuf sg13_lv_pmos w=12u l=0.13u ng=6
 xbias_n amp_n gate_n vss rppd w=0.5u l=23.5u b=3
 xdrive_nn out_n amp_n vss vss sg13_lv_nmos w=2.5u l=0.13u
-xdrive_pn out_n amp_n vdrive vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xdrive_pn out_n amp_n vdrive vdd sg13_lv_pmos w=7.5u l=0.13u ng=3
 xlow_n out_n hold vss vss sg13_lv_nmos w=0.4u l=0.13u
 
 .ends hinco_buffer

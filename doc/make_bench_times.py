@@ -16,7 +16,7 @@ from pathlib import Path
 from generated import ROOT, command, run_all, timed, write_section
 
 README = ROOT / "README.md"
-CONFIGS = ("hinco", "hinco_crossings", "hinco_core", "hinco_header", "hinco_kick", "hinco_buffer", "hinco_analog")
+CONFIGS = ("hinco", "hinco_crossings", "hinco_divider", "hinco_core", "hinco_header", "hinco_kick", "hinco_buffer", "hinco_analog")
 
 
 def ci_runs(root, config):

@@ -18,10 +18,11 @@ README = ROOT / "README.md"
 CONFIGS = {"hinco": ("signoff/hinco.limits.toml", "signoff/hinco.toml"), "hinco_core": ("signoff/hinco_core.toml",),
            "hinco_header": ("signoff/hinco_header.toml",), "hinco_kick": ("signoff/hinco_kick.toml",),
            "hinco_buffer": ("signoff/hinco_buffer.toml",), "hinco_analog": ("signoff/hinco_analog.toml",),
-           "hinco_crossings": ("signoff/hinco_crossings.toml",)}
+           "hinco_crossings": ("signoff/hinco_crossings.toml",), "hinco_divider": ("signoff/hinco_divider.toml",)}
 BLOCK_CONFIGS = ("hinco_analog", "hinco_core", "hinco_header", "hinco_kick", "hinco_buffer")
-CORNERS, CROSSINGS = (tuple(corner["name"] for corner in tomllib.loads((ROOT / path).read_text())["corner"])
-                       for path in ("signoff/hinco.limits.toml", "signoff/hinco_crossings.toml"))
+CORNERS, CROSSINGS, DIVIDER = (tuple(corner["name"] for corner in tomllib.loads((ROOT / path).read_text())["corner"])
+                                for path in ("signoff/hinco.limits.toml", "signoff/hinco_crossings.toml",
+                                             "signoff/hinco_divider.toml"))
 
 
 def rows(paths):
@@ -203,7 +204,9 @@ def results(root, run):
             "says so) unless it says schematic, from the cells files that signoff wrote for them. The analog part (hinco_analog) is the drawn assembly of the core, header, kick and buffer with the wiring between them. The coils are a lumped model, and the sequencer's wires to the analog part are the schematic's estimate.\n\n"
             + table(root, ("hinco",) + BLOCK_CONFIGS, CORNERS)
             + "\n\nThe tuning rows at the two crossings of transistors against passives (signoff/hinco_crossings.toml):"
-            "\n\n" + table(root, ("hinco_crossings",), CROSSINGS))
+            "\n\n" + table(root, ("hinco_crossings",), CROSSINGS)
+            + "\n\nThe main function at the slow-transistor crossings, each divider driving a kit inverter "
+            "(signoff/hinco_divider.toml):\n\n" + table(root, ("hinco_divider",), DIVIDER))
 
 
 def verdicts(root):

@@ -100,7 +100,7 @@ def inverter_side(frame):
 
     # driver and the output hold device
     strips_dn, gates_dn, finger_dn = mos(frame, "nmos", X_DRIVE, Y_NMOS, 2.5, 1)
-    strips_dp, gates_dp, finger_dp = mos(frame, "pmos", X_DRIVE, Y_PMOS, 5, 2)
+    strips_dp, gates_dp, finger_dp = mos(frame, "pmos", X_DRIVE, Y_PMOS, 7.5, 3)
     bar_dn = gate_bar(frame, X_DRIVE, Y_NMOS, gates_dn, finger_dn, True)
     bar_dp = gate_bar(frame, X_DRIVE, Y_PMOS, gates_dp, finger_dp, False)
     x_drive_gate = X_DRIVE - 0.45
@@ -243,7 +243,7 @@ def header():
 
     # enable device and the park device under it share the vdrive line
     x_enable = 3.2
-    strips_e, gates_e, finger_e = mos(PLAIN, "pmos", x_enable, Y_PMOS, 16, 4)
+    strips_e, gates_e, finger_e = mos(PLAIN, "pmos", x_enable, Y_PMOS, 24, 6)
     bar_e = gate_bar(PLAIN, x_enable, Y_PMOS, gates_e, finger_e, False)
     to_rail(PLAIN, strips_e[0::2], Y_PMOS, finger_e, Y_VDD)
     drains(PLAIN, strips_e[1::2], Y_PMOS, finger_e)

@@ -47,8 +47,9 @@ runs pytest, then runs `signoff run` whole on each configuration at once, then p
 
 The configurations are `signoff/hinco.toml` (every row of the specification and the project's own rows, on the
 whole circuit), `signoff/hinco_crossings.toml` (the tuning rows at the two crossings of transistors against
-passives), and the drawn cells' own `signoff/hinco_analog.toml`, `signoff/hinco_core.toml`,
-`signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and `signoff/hinco_buffer.toml`. The first two include
+passives), `signoff/hinco_divider.toml` (the main function at slow transistors, hot and cold, at the lowest
+supply), and the drawn cells' own `signoff/hinco_analog.toml`, `signoff/hinco_core.toml`,
+`signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and `signoff/hinco_buffer.toml`. The first three include
 `signoff/hinco_circuit.toml`, the circuit's cells, spice options and tuning bench, which is no configuration
 itself. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` would mean that
 everything that failed is on the pending list.
@@ -208,13 +209,13 @@ sequencer's `seqstale`, `seqbench` and `seqreset` (Icarus runs in `tb/`) and `se
 flow, `flow/`).
 Every whole-circuit bench loads both outputs with a transistor-level TSPC divide-by-2 (`benches/loads/`) on its
 own supply, drives digital pins from kit inverters, vtune through 1 kOhm and the reference through 50 Ohm with
-1 ns edges.
+1 ns edges. In the system bench each divider drives a kit inverter, and both dividers are judged.
 
 | Bench | What one run is |
 |---|---|
 | tuning | 17 transients of 12 ns, every code at tune 0.2 and 1.0 V and code 4 at 0.6 V, each started by the kick |
 | wake | the whole macro from power-down through the d_cosim sequencer to 62 ns after release |
-| system | the whole macro at a 40 MHz reference, 185 ns |
+| system | the whole macro at a 40 MHz reference, 185 ns, at code 4 and tune 0.6 V unless a row sets them (`signoff/hinco_divider.toml`: code 4 and code 7 at ss, 1.08 V, 85 C, code 2 at slow_cold) |
 | pdown | the whole macro with the gate-level sequencer at transistor level, 300 ns |
 | pnoise | two settle transients of 6 ns (tune and tune + 0.1 V), two ISF transients with differential and common-mode injections taking turns, and four `.noise` runs at each of 16 bias points |
 | pushing | two transients of 15 ns |

@@ -56,11 +56,17 @@ part).
 | wait0 to wait3 | input | CMOS, static | Wake-up wait N in reference cycles, wait0 the LSB. It is read on the release edge, and 0 acts as 1. |
 | code0 to code2 | input | CMOS, static | Bank code, code0 the LSB. Code 0 gives the highest band and code 7 the lowest. |
 | vtune | input | analog, 0.2 to 1.0 V | Fine tuning. The frequency rises with vtune. The pin is decoupled to vss inside the core by 8.1 pF (design notes, Wake-up). |
-| out_p | output | CMOS, 0 to vdd | Buffered tank_p at the oscillation frequency, for one divider input. It is held low until buf_en rises. |
+| out_p | output | CMOS, 0 to vdd | Buffered tank_p at the oscillation frequency, for one divider input. It is held low until buf_en rises. With slow transistors at 85 C and 1.08 V it does not clock a divider input anywhere in the band (see below the table). |
 | out_n | output | CMOS, 0 to vdd | Buffered tank_n. It must carry the same load as out_p, so that the tank sees equal loads. |
 | ready | output | CMOS, 0 to vdd | Asserted with the buffer's enable once the programmed wait has passed after release |
 | tank_p, tank_n | coil | analog, up to about 2.6 V peak | The two ends of the coils, on TopMetal2 pads at the analog part's top edge, symmetric about its axis |
 | ct | coil | analog, near vdd | The coils' centre tap, fed from vdd through the core header, on a TopMetal2 pad between tank_p and tank_n |
+
+With slow transistors at 85 C and 1.08 V, out_p and out_n do not reach a full swing with a duty near 0.5, and the
+divider inputs that the benches load them with miscount or stop at every point that was run inside the band (4809,
+4898 and 5125 MHz at codes 6, 7 and 4). At the same corner the divider is clocked at 1.14 V, and at 1.08 V it is
+clocked at 27 C and at -40 C. This is an open item (signoff/pending, design notes, Divider input at the slow
+corners).
 
 ## Operating conditions
 
@@ -74,7 +80,8 @@ part).
 
 The supply, temperature and tune ranges are the specification's. Every whole-circuit bench drives vtune through
 1 kOhm, the digital pins from kit inverters and ref_clk through 50 Ohm with 1 ns edges. Each output is loaded with a
-transistor-level TSPC divide-by-2 input on its own supply, so the power figures hold the macro's vdd alone. The
+transistor-level TSPC divide-by-2 input on its own supply, and each divider drives a kit inverter, so the power
+figures hold the macro's vdd alone. The
 whole circuit has been simulated with a reference of 40 MHz (system bench, wait = 2) and 100 MHz (wake and pdown
 benches, wait = 4). The sequencer's own testbench runs the RTL at 10 and 100 MHz, and its routed gates are timed at
 100 MHz. No other reference frequency has been run.

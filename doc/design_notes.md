@@ -258,6 +258,42 @@ shunt that dominates would need either more than the 15 fF of tank load that the
 stage too small to drive the divider at slow_cold, where each tank side swings only 1.6 Vpp. The largest lv
 gate-source voltage is 1.38 V at fast_hot (wake bench), under the 1.5 V design limit.
 
+### Divider input at the slow corners
+
+Each output drives one TSPC divide-by-2 input, and each divider drives a kit inverter (sg13g2_inv_1), the load its
+netlist names. The system bench judges both dividers. Driven by an ideal trapezoid at 5.125 GHz at ss, 1.08 V and
+85 C, the divider with its inverter divides with 30 ps edges for a duty of 0.45 to 0.6 and with 50 ps edges for 0.45
+to 0.5, and it miscounts with 70 ps edges at any duty. The buffer's outputs therefore need edges near 40 ps and a
+duty near 0.5 (runs of a scratch deck with a pulse source, not kept in the project).
+
+The output stage sets the duty. With a 5 um PMOS against the 2.5 um NMOS, the outputs at slow_cold were high for
+only 0.44 of each period, and the enable device's drop took vdrive to 1.02 V. The divider on out_n then miscounted
+at code 4 and tune 0.6 V (34.4%, system bench) and both miscounted at code 2 (5181 MHz). The output PMOS is now
+7.5 um in three fingers and the enable device 24 um, so the duty is 0.48 to 0.50 at slow_cold and the slowest edge
+into the divider is 42.8 ps there (buffer bench).
+
+At ss, 1.08 V and 85 C the outputs are still not fit to clock the divider inside the band. Each tank side swings
+only 1.36 to 1.58 Vpp there (codes 7 and 4), so the first stage's gate swings 0.73 Vpp and its output only 0.11 to
+1.0 V. At 5.1 GHz an lv inverter in that corner has a large-signal gain near 1.2 into its own load, and a following
+inverter of twice its size gave back less swing than it received (0.88 Vpp in, 0.76 Vpp out). No added stage
+restores the swing, and the duty then follows each stage's trip point rather than the tank's differential crossing.
+The gate swing cannot be raised either, because the coupling ratio is bounded by buffer_lv_stress at fast_hot
+(1.39 V against 1.5 V), where a side swings 2.6 Vpp. At ss and 85 C the divider is clocked again at 1.14 V (5054
+and 4861 MHz at codes 4 and 7), and at ss and 1.08 V at 27 C (5088 and 4877 MHz).
+
+Five candidate buffers were tried before the output stage was resized. Each was simulated as a schematic in place
+of the drawn buffer inside the analog part's extraction, awake and kicked, with both dividers and their inverters,
+at ss, 1.08 V, 85 C (code 4 at tune 0.6 V, code 7 at 1.0 V) and at slow_cold (code 2 at 0.6 V, code 1 at 0.2 V),
+with a scratch deck that is not kept in the project.
+
+| Candidate | Result |
+|---|---|
+| A third inverter between the first and the output stage, on the buffer's rail | Rail to rail at slow_cold, but the outputs' duty 0.42 to 0.45 and miscounts at both corners |
+| Two more inverters, with weak cross-coupled inverters between the sides | The cross-coupled pair slowed the nodes, outputs topped at 0.70 to 0.96 vdd at 85 C; at best out_n miscounted by 14% |
+| Two more inverters on vdd instead of the buffer's rail | Divided at all four points (duty 0.48 to 0.53), but the awake operating point did not converge at slow_cold (every node NaN at codes 1, 2 and 7). A 50 kOhm resistor across the second added stage made it converge and moved the duty so that out_n miscounted (29% at 85 C, code 7; 17% at slow_cold, code 2) |
+| An AC-coupled, self-biased second stage (54 fF, 50 kOhm) | Its output spanned 0.24 to 0.91 V, less than its input, and the outputs' duty was 0.73 |
+| A 100 or 200 kOhm resistor from the third inversion back to the first gate, to correct the duty | The outputs had not settled after 20 ns, and only code 4 at 85 C divided |
+
 ## Wake-up
 
 The figures of this section are from the schematic with estimated wire loads, before the core was drawn. The
@@ -495,9 +531,10 @@ axis, its awake inverter and hold NAND on the left and the enable and park devic
 | out_p, out_n | 2 fF | 2.18 and 2.14 fF |
 | tank_p, tank_n (the block's own wiring) | | 1.19 fF |
 
-The larger gate and amp capacitances slow the output's rise at slow_cold from 40.0 ps on the schematic to 46.7 ps
-extracted (buffer bench), against the 48 ps limit: the amp net runs about 16 um to the bias resistor at the block's
-edge and the gate net holds a 22 um Metal5 spine. The self-biased start-up and the loop's phase margin barely move
+With the 5 um output PMOS first drawn, the larger gate and amp capacitances slowed the output's rise at slow_cold
+from 40.0 ps on the schematic to 46.7 ps extracted (buffer bench), against the 48 ps limit: the amp net runs about
+16 um to the bias resistor at the block's edge and the gate net holds a 22 um Metal5 spine. The 7.5 um output PMOS
+(Divider input at the slow corners) gives 42.8 ps. The self-biased start-up and the loop's phase margin barely move
 (bufstart 6.87 to 6.37 ns, bufloop 78.4 to 78.8 deg, typical).
 
 ### Merged fingers
@@ -804,3 +841,5 @@ Centre tap at 1.251 V.
 | A clean-clone CI of 9416aa0 failed the core's planted bank-code fault (no LVS item went from pass to fail) | The core's and the header's fault builds ran `make -B layout` at once, and the kit's PCell library loads some modules from fixed file names in TMPDIR and deletes them, so one KLayout run lost a module and its core build printed the error without failing; 14 of 48 KLayout runs, 6 at a time, failed this way | Each layout build runs KLayout with its own TMPDIR (Makefile), 0 of 48 failed the same way |
 | Analog part's split refused its extraction: a capacitor joined the buffer's amp_p and the kick's armed node | The buffer stood 2.25 um above the kick's top, and Magic coupled four kick nodes to buffer nodes (2 to 5 aF), which no split into blocks keeps | The buffer 6.8 um clear of the kick, no such capacitor |
 | The buffer's start-up and loop benches and the model's kick deck stopped at 'unknown subckt' once the analog part was listed | The circuit listed the analog part alone, whose flat extraction holds no hinco_buffer or hinco_kick | The buffer is listed again for its own benches, and the model fires the kick block of the split analog part |
+| The divider on out_n miscounted at slow_cold, code 4, tune 0.6 V (34.4%) once both dividers were judged, each driving its kit inverter | The output stage's PMOS, slow at -40 C, and the enable device's drop left the outputs high for 0.44 of each period | Output PMOS from 5 to 7.5 um and enable device from 16 to 24 um, duty 0.48 to 0.50 at slow_cold |
+| The divider is not clocked at ss, 1.08 V, 85 C inside the band (code 4 at tune 0.6 V, code 7 at 1.0 V) | A tank side swings 1.36 to 1.58 Vpp there, and the lv inverters have a large-signal gain near 1 at 5.1 GHz in that corner, so no stage restores the swing and the duty follows trip points | Not mended after five candidates (Divider input at the slow corners), listed in signoff/pending |
