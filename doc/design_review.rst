@@ -478,3 +478,8 @@ kept here with the fix and the test or run that covers it in this release. A run
        ``signoff/hinco_crossings.toml``. Clean-clone CI run of 4608fd5: analog_fixed_capacitance 173.5 / 171.9 / 173.9 fF and 180.8 fF
        at fast_hot_slow_passives; crossings band_low 4781.2 MHz, band_high 5218.4 MHz, code_overlap 37.90 MHz;
        tank_mode_ratio 0.999.
+   * - H-1
+     - serious
+     - Dividers loaded by kit inverters and both judged: miscounts at slow_cold (34.4%) and at ss, 1.08 V, 85 C.
+     - Output PMOS 7.5 um, enable device 24 um. Code 7 below tune 0.6 V at 85 C stays unmet.
+     - ``signoff/hinco_divider.toml``; ``signoff/pending``.

@@ -56,17 +56,16 @@ part).
 | wait0 to wait3 | input | CMOS, static | Wake-up wait N in reference cycles, wait0 the LSB. It is read on the release edge, and 0 acts as 1. |
 | code0 to code2 | input | CMOS, static | Bank code, code0 the LSB. Code 0 gives the highest band and code 7 the lowest. |
 | vtune | input | analog, 0.2 to 1.0 V | Fine tuning. The frequency rises with vtune. The pin is decoupled to vss inside the core by 8.1 pF (design notes, Wake-up). |
-| out_p | output | CMOS, 0 to vdd | Buffered tank_p at the oscillation frequency, for one divider input. It is held low until buf_en rises. With slow transistors at 85 C and 1.08 V it does not clock a divider input anywhere in the band (see below the table). |
-| out_n | output | CMOS, 0 to vdd | Buffered tank_n. It must carry the same load as out_p, so that the tank sees equal loads. |
+| out_p | output | CMOS, 0 to vdd | Buffered tank_p at the oscillation frequency, for one divider input. It is held low until buf_en rises. |
+| out_n | output | CMOS, 0 to vdd | Buffered tank_n. It must carry the same load as out_p, so that the tank sees equal loads. With slow transistors at 85 C and 1.08 V it does not clock its divider at code 7 below tune 0.6 V (see below the table). |
 | ready | output | CMOS, 0 to vdd | Asserted with the buffer's enable once the programmed wait has passed after release |
 | tank_p, tank_n | coil | analog, up to about 2.6 V peak | The two ends of the coils, on TopMetal2 pads at the analog part's top edge, symmetric about its axis |
 | ct | coil | analog, near vdd | The coils' centre tap, fed from vdd through the core header, on a TopMetal2 pad between tank_p and tank_n |
 
-With slow transistors at 85 C and 1.08 V, out_p and out_n do not reach a full swing with a duty near 0.5, and the
-divider inputs that the benches load them with miscount or stop at every point that was run inside the band (4809,
-4898 and 5125 MHz at codes 6, 7 and 4). At the same corner the divider is clocked at 1.14 V, and at 1.08 V it is
-clocked at 27 C and at -40 C. This is an open item (signoff/pending, design notes, Divider input at the slow
-corners).
+Each output clocks one TSPC divide-by-2 input that drives a kit inverter, at every corner and point that was run
+except one case. With slow transistors at 85 C and 1.08 V, the divider on out_n miscounts at code 7 below tune 0.6 V, so at
+that corner the band from 4800 MHz to the bottom of code 6 (about 4812 MHz) gives no divided output. out_p divides
+there. This is an open item, the row function_slow_hot_code7_low (design notes, Divider input at the slow corners).
 
 ## Operating conditions
 
@@ -328,3 +327,7 @@ Beyond that list, the following has not been measured or is an estimate:
 - The drain-to-bulk and source-to-bulk maxima of the hv model cards and the lv rating of the core header are not
   held by any row (see Device stress).
 - The coils are a lumped model with the stated Q. No drawn inductor has been simulated.
+- The divider inputs are judged by the system bench at the corners and points of `signoff/hinco.toml` and
+  `signoff/hinco_divider.toml`. A scratch sweep outside CI covered the band at ss, 1.08 V, 85 C and the band's top
+  at slow_cold (design notes, Divider input at the slow corners). Fast transistors at -40 C and 1.32 V were run at
+  two points in the same way, and no other crossing of supply and temperature.

@@ -269,26 +269,36 @@ duty near 0.5 (runs of a scratch deck with a pulse source, not kept in the proje
 The output stage sets the duty. With a 5 um PMOS against the 2.5 um NMOS, the outputs at slow_cold were high for
 only 0.44 of each period, and the enable device's drop took vdrive to 1.02 V. The divider on out_n then miscounted
 at code 4 and tune 0.6 V (34.4%, system bench) and both miscounted at code 2 (5181 MHz). The output PMOS is now
-7.5 um in three fingers and the enable device 24 um, so the duty is 0.48 to 0.50 at slow_cold and the slowest edge
-into the divider is 42.8 ps there (buffer bench).
+7.5 um in three fingers and the enable device 24 um. The slowest edge into the divider is then 42.8 ps at
+slow_cold (buffer bench), and both dividers count at every point of the configuration `signoff/hinco_divider.toml`
+but one (README, results).
 
-At ss, 1.08 V and 85 C the outputs are still not fit to clock the divider inside the band. Each tank side swings
-only 1.36 to 1.58 Vpp there (codes 7 and 4), so the first stage's gate swings 0.73 Vpp and its output only 0.11 to
-1.0 V. At 5.1 GHz an lv inverter in that corner has a large-signal gain near 1.2 into its own load, and a following
-inverter of twice its size gave back less swing than it received (0.88 Vpp in, 0.76 Vpp out). No added stage
-restores the swing, and the duty then follows each stage's trip point rather than the tank's differential crossing.
-The gate swing cannot be raised either, because the coupling ratio is bounded by buffer_lv_stress at fast_hot
-(1.39 V against 1.5 V), where a side swings 2.6 Vpp. At ss and 85 C the divider is clocked again at 1.14 V (5054
-and 4861 MHz at codes 4 and 7), and at ss and 1.08 V at 27 C (5088 and 4877 MHz).
+The weakest case is ss, 1.08 V and 85 C, where each tank side swings only 1.36 to 1.58 Vpp (codes 7 and 4). The
+first stage's gate then swings 0.73 Vpp and its output only 0.11 to 1.0 V, because an lv inverter in that corner
+has a large-signal gain near 1.2 at 5.1 GHz into its own load. A following inverter of twice its size gave back
+less swing than it received (0.88 Vpp in, 0.76 Vpp out), so no added stage restores the swing, and the duty then
+follows each stage's trip point rather than the tank's differential crossing. The gate swing cannot be raised
+either, because the coupling ratio is bounded by buffer_lv_stress at fast_hot (1.39 V against 1.5 V), where a side
+swings 2.6 Vpp.
 
-Five candidate buffers were tried before the output stage was resized. Each was simulated as a schematic in place
-of the drawn buffer inside the analog part's extraction, awake and kicked, with both dividers and their inverters,
-at ss, 1.08 V, 85 C (code 4 at tune 0.6 V, code 7 at 1.0 V) and at slow_cold (code 2 at 0.6 V, code 1 at 0.2 V),
-with a scratch deck that is not kept in the project.
+With the drawn buffer extracted, that corner was swept with a scratch deck (the analog part awake and kicked, both
+dividers with their inverters, 25 ns after 15 ns of settling, not kept in the project). Every point from code 2 at
+tune 0.2 V (5203 MHz) down to code 6 at 0.2 V (4812 MHz) divides, and so does code 7 from tune 0.6 V (4849 MHz)
+up. Below that, code 7 miscounts on out_n (44 to 52% at 4753 to 4818 MHz), while out_p divides. out_n carries
+about 2 fF more channel wiring than out_p (Drawn analog part). Between 4800 MHz and the bottom of code 6 (about
+4812 MHz) at that corner the divider is therefore not clocked, and the row `function_slow_hot_code7_low` (code 7,
+tune 0.5 V) is listed as unmet. At slow_cold the same deck divides at every point run near the band's top (codes 0
+to 3, 5172 to 5316 MHz).
+
+Five candidate buffers with more stages were tried first, on the view that the corner at 85 C needs more gain.
+Each was simulated as a schematic in place of the drawn buffer inside the analog part's extraction, awake and
+kicked, with both dividers and their inverters, with the same scratch deck over 13 ns, at up to four points: ss,
+1.08 V, 85 C (code 4 at tune 0.6 V, code 7 at 1.0 V) and slow_cold (code 2 at 0.6 V, code 1 at 0.2 V). The drawn
+buffer before the resize miscounted at both points where it was run that way (ss, 85 C, code 4; slow_cold, code 2).
 
 | Candidate | Result |
 |---|---|
-| A third inverter between the first and the output stage, on the buffer's rail | Rail to rail at slow_cold, but the outputs' duty 0.42 to 0.45 and miscounts at both corners |
+| A third inverter between the first and the output stage, on the buffer's rail | Near the rails at slow_cold, but high for only 0.44 to 0.45 of each period there, and out_n miscounted at both corners |
 | Two more inverters, with weak cross-coupled inverters between the sides | The cross-coupled pair slowed the nodes, outputs topped at 0.70 to 0.96 vdd at 85 C; at best out_n miscounted by 14% |
 | Two more inverters on vdd instead of the buffer's rail | Divided at all four points (duty 0.48 to 0.53), but the awake operating point did not converge at slow_cold (every node NaN at codes 1, 2 and 7). A 50 kOhm resistor across the second added stage made it converge and moved the duty so that out_n miscounted (29% at 85 C, code 7; 17% at slow_cold, code 2) |
 | An AC-coupled, self-biased second stage (54 fF, 50 kOhm) | Its output spanned 0.24 to 0.91 V, less than its input, and the outputs' duty was 0.73 |
@@ -842,4 +852,4 @@ Centre tap at 1.251 V.
 | Analog part's split refused its extraction: a capacitor joined the buffer's amp_p and the kick's armed node | The buffer stood 2.25 um above the kick's top, and Magic coupled four kick nodes to buffer nodes (2 to 5 aF), which no split into blocks keeps | The buffer 6.8 um clear of the kick, no such capacitor |
 | The buffer's start-up and loop benches and the model's kick deck stopped at 'unknown subckt' once the analog part was listed | The circuit listed the analog part alone, whose flat extraction holds no hinco_buffer or hinco_kick | The buffer is listed again for its own benches, and the model fires the kick block of the split analog part |
 | The divider on out_n miscounted at slow_cold, code 4, tune 0.6 V (34.4%) once both dividers were judged, each driving its kit inverter | The output stage's PMOS, slow at -40 C, and the enable device's drop left the outputs high for 0.44 of each period | Output PMOS from 5 to 7.5 um and enable device from 16 to 24 um, duty 0.48 to 0.50 at slow_cold |
-| The divider is not clocked at ss, 1.08 V, 85 C inside the band (code 4 at tune 0.6 V, code 7 at 1.0 V) | A tank side swings 1.36 to 1.58 Vpp there, and the lv inverters have a large-signal gain near 1 at 5.1 GHz in that corner, so no stage restores the swing and the duty follows trip points | Not mended after five candidates (Divider input at the slow corners), listed in signoff/pending |
+| The divider on out_n is not clocked at ss, 1.08 V, 85 C at code 7 below tune 0.6 V (4800 to about 4812 MHz inside the band), after the output stage was resized | A tank side swings least there, and the lv inverters have a large-signal gain near 1 at 5 GHz in that corner, so no stage restores the swing and the duty follows trip points | Not mended after five candidates and the resize (Divider input at the slow corners), listed in signoff/pending |
