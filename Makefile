@@ -78,7 +78,7 @@ CONFIGS := hinco hinco_crossings hinco_divider hinco_core hinco_buffer hinco_hea
 
 # The configurations run at once, so the short ones share the cores with the main one's runs. The main
 # one takes every core, and its planted faults leave most of them idle near its end.
-CORES_hinco_crossings := 2
+CORES_hinco_crossings := 3
 CORES_hinco_divider := 2
 CORES_hinco_core := 1
 CORES_hinco_buffer := 1

@@ -483,3 +483,8 @@ kept here with the fix and the test or run that covers it in this release. A run
      - Dividers loaded by kit inverters and both judged: miscounts at slow_cold (34.4%) and at ss, 1.08 V, 85 C.
      - Output PMOS 7.5 um, enable device 24 um. Code 7 below tune 0.6 V at 85 C stays unmet.
      - ``signoff/hinco_divider.toml``; ``signoff/pending``.
+   * - H-2
+     - serious
+     - Band edges missed at ss, 1.08 V, 85 C, bcs and ff, 1.32 V, -40 C, wcs.
+     - Larger bank units covered both but stopped the dividers at slow_hot, code 7. Listed unmet.
+     - ``signoff/hinco_crossings.toml``; ``signoff/pending``.

@@ -203,7 +203,7 @@ def results(root, run):
             "Magic's extraction of their layouts (with each transistor's fingers merged into one device where it "
             "says so) unless it says schematic, from the cells files that signoff wrote for them. The analog part (hinco_analog) is the drawn assembly of the core, header, kick and buffer with the wiring between them. The coils are a lumped model, and the sequencer's wires to the analog part are the schematic's estimate.\n\n"
             + table(root, ("hinco",) + BLOCK_CONFIGS, CORNERS)
-            + "\n\nThe tuning rows at the two crossings of transistors against passives (signoff/hinco_crossings.toml):"
+            + "\n\nThe tuning rows at the crossings of transistors against passives (signoff/hinco_crossings.toml):"
             "\n\n" + table(root, ("hinco_crossings",), CROSSINGS)
             + "\n\nThe main function at the slow-transistor crossings, each divider driving a kit inverter "
             "(signoff/hinco_divider.toml):\n\n" + table(root, ("hinco_divider",), DIVIDER))

@@ -46,7 +46,7 @@ runs pytest, then runs `signoff run` whole on each configuration at once, then p
     make test
 
 The configurations are `signoff/hinco.toml` (every row of the specification and the project's own rows, on the
-whole circuit), `signoff/hinco_crossings.toml` (the tuning rows at the two crossings of transistors against
+whole circuit), `signoff/hinco_crossings.toml` (the tuning rows at four crossings of transistors against
 passives), `signoff/hinco_divider.toml` (the main function at slow transistors, hot and cold, at the lowest
 supply), and the drawn cells' own `signoff/hinco_analog.toml`, `signoff/hinco_core.toml`,
 `signoff/hinco_header.toml`, `signoff/hinco_kick.toml` and `signoff/hinco_buffer.toml`. The first three include
@@ -64,9 +64,10 @@ simulates Magic's capacitance extraction of the drawn analog part, the core, hea
 wiring between them, with the fingers of each transistor merged into one device (design notes, Drawn analog part
 and Merged fingers). The coils are a lumped model and the sequencer is RTL or gates, so signoff still words its
 verdicts "on the schematic". Corners: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
-fast_hot (ff, 1.32 V, 85 C, bcs passives); the second table's corners are the two crossings of transistors against
-passives, slow_cold_fast_passives (ss, 1.08 V, -40 C, bcs passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C,
-wcs passives), and the third table's are slow_hot (ss, 1.08 V, 85 C, typical passives) and slow_cold. The phase noise is an estimate: differential and common-mode ISFs from 16 charge injections each
+fast_hot (ff, 1.32 V, 85 C, bcs passives); the second table's corners are four crossings of transistors against
+passives, slow_cold_fast_passives (ss, 1.08 V, -40 C, bcs passives), fast_hot_slow_passives (ff, 1.32 V, 85 C,
+wcs passives), slow_hot_fast_passives (ss, 1.08 V, 85 C, bcs passives) and fast_cold_slow_passives (ff, 1.32 V,
+-40 C, wcs passives), and the third table's are slow_hot (ss, 1.08 V, 85 C, typical passives) and slow_cold. The phase noise is an estimate: differential and common-mode ISFs from 16 charge injections each
 weight the noise of each tank current from `.noise` at 16 bias points along the cycle, with the centre tap free in
 small signal (design notes, Phase noise).
 
@@ -171,7 +172,7 @@ because it belongs to the loop that drives vtune.
 
 Outside CI, on 1ef581d: each block's shortest bench at the four crossings of the specification's ranges
 (`make crossings`, doc/crossings.md), where every row of those benches is met; of these, the tuning bench's rows at
-the two crossings of transistors against passives are now CI rows (second table). Also outside CI, the code overlap
+the two crossings of transistors against passives are now CI rows (second table), with two more such crossings. Also outside CI, the code overlap
 of 32 mismatch samples at slow_cold (`make overlap-mismatch`), least 77.7 MHz against 78.7 MHz without mismatch
 (design notes, Code overlap under mismatch).
 

@@ -5,7 +5,9 @@ from power-down to a settled amplitude and frequency within the specification's 
 between packets. A tail-less sg13_hv cross-coupled NMOS pair drives a pair of coupled coils, a 3-bit cmim bank
 selects the band and an inversion-mode MOS varactor pair tunes within it. A PMOS header gates the coils' centre tap,
 an NMOS kick starts the oscillation on release, and a self-biased inverter buffer on each tank side drives a divider
-input. A sequencer clocked by the reference runs the wake-up.
+input. A sequencer clocked by the reference runs the wake-up. The band is not covered at two crossings of
+transistors against passives: with slow transistors at 85 C and 1.08 V and fast passives it starts at 4837.8 MHz,
+and with fast transistors at -40 C and 1.32 V and slow passives it ends at 5169.1 MHz (README, results; Open items).
 
 The analog part is drawn as one cell, `hinco_analog`, that passes DRC and LVS: the core (the pair, the bank with
 its drivers, the varactors and the tune pin's decoupling), the core header, the kick and the buffer, each drawn as a
@@ -321,8 +323,9 @@ Beyond that list, the following has not been measured or is an estimate:
 - Phase noise is an estimate from `.noise` and measured ISFs, at 1 MHz offset only.
 - Mismatch is run in CI at typical only, with 8 samples for the code overlap and the wake-up. The code overlap of
   32 samples at slow_cold was run once outside CI (design notes, Code overlap under mismatch).
-- At the two crossings of transistors against passives (slow transistors with fast passives, fast transistors with
-  slow passives) the tuning bench's band, overlap and swing are CI rows (`signoff/hinco_crossings.toml`). Each
+- At four crossings of transistors against passives (slow transistors, cold or hot, with fast passives, fast
+  transistors, hot or cold, with slow passives) the tuning bench's band, overlap and swing are CI rows
+  (`signoff/hinco_crossings.toml`); the band misses an edge at the hot slow and the cold fast one. Each
   block's shortest bench was run at the four crossings of the specification's ranges once outside CI on 1ef581d,
   with every row of those benches met (design notes, Crossings); the other benches have not been run there.
 - The drain-to-bulk and source-to-bulk maxima of the hv model cards and the lv rating of the core header are not

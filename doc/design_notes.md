@@ -240,11 +240,60 @@ Every row of these benches was met at every crossing. At the two ss crossings th
 1.32 V). Since signoff sim takes so small a figure for a missing unit prefix, the pdown bench lists i_pd_ua in
 `as_printed`.
 
-The two crossings of transistors against passives hold the band's least margins, so they are rows of CI.
-`signoff/hinco_crossings.toml` runs the tuning bench alone at slow_cold_fast_passives and fast_hot_slow_passives
-with the specification's limits for band_low, band_high, code_overlap and swing. It includes
+The crossings of transistors against passives hold the band's least margins, so they are rows of CI.
+`signoff/hinco_crossings.toml` runs the tuning bench alone at slow_cold_fast_passives, fast_hot_slow_passives,
+slow_hot_fast_passives and fast_cold_slow_passives with the specification's limits for band_low, band_high,
+code_overlap and swing. It includes
 `signoff/hinco_circuit.toml` (the cells, spice options and tuning bench), which `signoff/hinco.toml` includes too,
 so both configurations simulate one circuit. Its figures in CI are in the README.
+
+### Band at the swing extremes
+
+Two more crossings of transistors against passives are corners of the tuning rows in
+`signoff/hinco_crossings.toml`: slow transistors, hot and at low supply with fast passives (slow_hot_fast_passives:
+ss, 1.08 V, 85 C, bcs) and fast transistors, cold and at high supply with slow passives (fast_cold_slow_passives:
+ff, 1.32 V, -40 C, wcs). The band misses an edge at each: band_low reads 4837.8 MHz at the first and band_high
+5169.1 MHz at the second (README, results). Each crossing's own range is wide, 4837.8 to 5700.7 MHz and 4346.4 to
+5169.1 MHz; it is the band's centre that moves.
+
+The tank's large-signal capacitance follows the swing. The tank swings 2.77 to 4.02 Vpp at the first crossing and
+5.52 to 5.92 Vpp at the second, and the frequencies at code 0, tune 1.0 V correspond to 172 fF across the coils at
+the first and 209 fF at the second (f = 1 / (2 pi sqrt(L_dm C)) at 4.53 nH). The varactors see V_ct - vtune, and the
+centre tap follows the supply (Pushing). To cover the band at both crossings, band_high at the second over band_low
+at the first must be at least 5200 / 4800 = 1.083; it is 1.069.
+
+Scratch candidates, each the drawn analog part's extraction with device sizes edited in its netlist and run by
+`signoff sim` of a scratch configuration on 2026-12-25 (code 7 at tune 0.2 V and 1.0 V at the first crossing,
+codes 0 and 1 at 1.0 V at the second, the startup bench at slow_cold; not kept in the project):
+
+| Candidate | L_dm (nH) | band_low, first crossing (MHz) | band_high, second crossing (MHz) | Span | Swing, code 7, 1.0 V, first crossing (Vpp) | Loop gain, slow_cold, code 7 |
+|---|---|---|---|---|---|---|
+| Now: cmim 4.9 um, switch 44 um, varactor 42 um, pair 40 um | 4.53 | 4837.8 | 5169.1 | 1.069 | 2.96 | 2.31 |
+| Varactor 54 um | 4.36 | 4842.1 | 5158.2 | 1.065 | 2.92 | 2.26 |
+| Varactor 60 um | 4.25 | 4862.2 | 5172.8 | 1.064 | 2.88 | 2.23 |
+| cmim 5.2 um | 4.35 | 4805.7 | 5235.8 | 1.090 | 2.64 | 2.07 |
+| cmim 5.2 um, varactor 48 um | 4.37 | 4750.2 | 5167.5 | 1.088 | 2.64 | 2.07 |
+| cmim 5.2 um, switch 49.5 um, varactor 48 um | 4.35 | 4754.4 | 5153.3 | 1.084 | 2.77 | 2.14 |
+| cmim 5.25 um, varactor 45 um | 4.32 | 4778.3 | 5219.4 | 1.092 | 2.57 | 2.03 |
+| cmim 5.25 um, varactor 48 um | 4.30 | 4767.9 | 5203.9 | 1.091 | 2.56 | 2.02 |
+| cmim 5.3 um, varactor 45 um | 4.30 | 4767.3 | 5225.4 | 1.096 | 2.51 | 1.99 |
+
+A wider varactor narrows the span, because it adds about as much capacitance at the first crossing's code 7 as at
+the second's code 0. Larger bank units widen it, since a unit adds about twice as much on as off, but their
+switches' loss at code 7 lowers the start-up loop gain and the swing there. Wider switches and a wider pair buy
+loop gain and swing back at the cost of span.
+
+The larger units were drawn (cmim 5.25 um, varactor 45 um, L_dm 4.30 nH): the band was covered at all four crossings
+of transistors against passives (4779.1 and 5222.7 MHz), but at ss, 1.08 V, 85 C the dividers on both outputs
+stopped dividing at code 7, tune 1.0 V (99.998%), where function_slow_hot_code7 is met now. Every candidate whose
+span reached 1.083 swung at most 2.82 Vpp at code 7 at the first crossing, and each one run in the system bench at
+ss, 1.08 V, 85 C, code 7, tune 1.0 V miscounted (36 to 100%). The present tank swings 2.96 Vpp at that point of the
+first crossing, and its dividers count at ss, 1.08 V, 85 C, code 7, tune 1.0 V and miscount at tune 0.5 V (Divider
+input at the slow corners). With this buffer the band at these two crossings and the divided output at code 7 at ss,
+1.08 V, 85 C cannot both be had. The met row stays, and band_low and band_high of the crossings configuration are
+listed unmet in `signoff/pending` with three attempts' records (`doc/attempts/band_larger_bank_units.md`,
+`band_wider_bank_switches.md`, `band_wider_pair.md`). A buffer whose dividers count at a smaller swing at that
+corner would let the larger units be drawn.
 
 ## Buffer divider
 
@@ -474,8 +523,8 @@ every drawn block extracted):
 | the same, fingers merged (CI of c34cd56) | 4786.6 | 5217.7 | 37.9 |
 | the same, the analog part drawn and extracted whole (CI of 4608fd5) | 4781.2 | 5218.4 | 37.9 |
 
-The crossing edges now hold 13 and 18 MHz of margin, the least of any binding figure. More span would need a
-larger bank step against the fixed capacitance, which costs overlap. The core's own 166 fF row was derived at
+At these two crossings the edges hold 13 and 18 MHz of margin. At the crossings of the swing extremes they miss
+(Band at the swing extremes). The core's own 166 fF row was derived at
 4.57 nH and is kept, which is slightly tighter than the 4.53 nH tank needs.
 
 ### Header
@@ -853,3 +902,4 @@ Centre tap at 1.251 V.
 | The buffer's start-up and loop benches and the model's kick deck stopped at 'unknown subckt' once the analog part was listed | The circuit listed the analog part alone, whose flat extraction holds no hinco_buffer or hinco_kick | The buffer is listed again for its own benches, and the model fires the kick block of the split analog part |
 | The divider on out_n miscounted at slow_cold, code 4, tune 0.6 V (34.4%) once both dividers were judged, each driving its kit inverter | The output stage's PMOS, slow at -40 C, and the enable device's drop left the outputs high for 0.44 of each period | Output PMOS from 5 to 7.5 um and enable device from 16 to 24 um, duty 0.48 to 0.50 at slow_cold |
 | The divider on out_n is not clocked at ss, 1.08 V, 85 C at code 7 below tune 0.6 V (4800 to about 4812 MHz inside the band), after the output stage was resized | A tank side swings least there, and the lv inverters have a large-signal gain near 1 at 5 GHz in that corner, so no stage restores the swing and the duty follows trip points | Not mended after five candidates and the resize (Divider input at the slow corners), listed in signoff/pending |
+| band_low 4837.8 MHz at ss, 1.08 V, 85 C with bcs passives and band_high 5169.1 MHz at ff, 1.32 V, -40 C with wcs passives, crossings that had not been run | The weakest pair swings least and the strongest most, and the tank's large-signal capacitance follows the swing; the crossings run had taken slow transistors only cold and fast transistors only hot | Not mended: a span wide enough lowers the swing at code 7 at ss, 1.08 V, 85 C, where the dividers then stop; both crossings are CI corners and the two edges are listed unmet (Band at the swing extremes) |
