@@ -488,3 +488,8 @@ kept here with the fix and the test or run that covers it in this release. A run
      - Band edges missed at ss, 1.08 V, 85 C, bcs and ff, 1.32 V, -40 C, wcs.
      - Larger bank units covered both but stopped the dividers at slow_hot, code 7. Listed unmet.
      - ``signoff/hinco_crossings.toml``; ``signoff/pending``.
+   * - H-3
+     - serious
+     - With rst_n tied high, a flop state outside power-down can hold while en is low, so power-down is not reached.
+     - rst_n low once after power-up, before en is used, stated in the datasheet and README.
+     - Documents only.

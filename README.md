@@ -214,6 +214,8 @@ falling edge after en rises releases both headers and raises kick. ready and buf
 after the release, N = max(wait, 1). The third falling edge after en falls returns every output to power-down,
 and rst_n does so at once. `wait` must cover the wake-up time, so N must be at least 40 ns times f_ref (4 at
 100 MHz, 2 at 40 MHz).
+rst_n must be held low while vdd rises, or pulsed low once vdd is within range, before en is used: the flops take no
+defined state at power-up, and until that reset the outputs and the supply current are undefined.
 
 ## Benches
 
