@@ -13,7 +13,7 @@ layout script (DRC and LVS clean for the core and the analog part), extracted wi
 | tuning, fast_hot_slow_passives | code_overlap (MHz) | 37.9 | 29.3 |
 | tuning, slow_cold_fast_passives | band_low (MHz) | 4781.1 | 4725.6 |
 | startup, slow_cold | startup_loop_gain (at least 2) | 2.31 | 2.02 |
-| tank, typical | tank_mode_ratio | 1.000 | 1.011 |
+| tank, typical | tank_mode_ratio | 0.999 | 1.011 |
 | analog, fast_hot_slow_passives | analog_fixed_capacitance (fF) | 180.7 | 186.6 |
 | system, typical / slow_cold / fast_hot | function (%) | met | 0.00027 / 0.00027 / 1.6e-13 |
 | system of `signoff/hinco_divider.toml`, slow_hot, code 7, tune 1.0 V | function_slow_hot_code7 (%, at most 0.5) | 0.00027 | 99.998 at 4819.6 MHz |
